@@ -1,0 +1,60 @@
+# Konlad build and tests
+
+IVERILOG ?= iverilog -g2012 -Wall
+PYTHON ?= python3
+BUILD := build
+RTL_BUILD := $(BUILD)/rtl
+
+RTL_BENCHES := konlad_sar_tb konlad_sar_reset_tb
+
+.PHONY: all rtl test-rtl test-python signoff trim test clean
+
+all: rtl
+
+# Logic for d_cosim and the trim computation
+rtl: $(RTL_BUILD)/konlad_sar.vvp $(RTL_BUILD)/konlad_trim.vvp
+
+$(RTL_BUILD)/konlad_sar.vvp: rtl/konlad_sar_cosim.sv rtl/konlad_sar.sv | $(RTL_BUILD)
+	$(IVERILOG) -s konlad_sar_cosim -o $@ $^
+
+$(RTL_BUILD)/konlad_trim.vvp: rtl/konlad_trim.sv | $(RTL_BUILD)
+	$(IVERILOG) -s konlad_trim -o $@ $^
+
+$(RTL_BUILD)/%_tb.vvp: rtl/konlad_sar.sv tests/rtl/%_tb.sv | $(RTL_BUILD)
+	$(IVERILOG) -s $*_tb -o $@ $^
+
+$(RTL_BUILD):
+	mkdir -p $@
+
+# Icarus testbenches and trim cases
+test-rtl: rtl $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)
+	$(PYTHON) tests/rtl/run.py $(RTL_BUILD)
+
+# Bench measurements and the whole-converter bench scripts
+test-python: rtl
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# Every configuration in signoff/, whole; only SIGNOFF PASS is signed off
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# Production trim words from the trim bench at tt
+# The bench fails while trim/words is stale, so its log is read rather than its verdict.
+TRIM_LOG := $(BUILD)/signoff/konlad.sim.trim/spec/trim/tt/command.log
+
+trim: rtl
+	-signoff sim signoff/konlad.toml trim --corner tt
+	mkdir -p trim
+	$(PYTHON) benches/adc.py words $(TRIM_LOG) > trim/words.new
+	mv trim/words.new trim/words
+	cat trim/words
+
+test: test-rtl test-python signoff
+
+clean:
+	rm -rf $(RTL_BUILD)

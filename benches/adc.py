@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+"""Whole-converter transistor runs: conversion decks, code readout, trim, DC error and supply current."""
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 650e3
+CYCLES = 13
+DC_CODES = (3, 130, 255, 256, 511, 512, 768, 1020)
+TRIM_TARGETS = {"low": 64, "high": 960}
+SWEEP_STEPS = 9  # quarter-LSB steps, 1 LSB either side of the located transition
+WORDS_FILE = ROOT / "trim" / "words"
+
+
+class BenchError(Exception):
+    pass
+
+
+# Corner and timing
+
+class Corner:
+    def __init__(self, environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vrefl = float(environ["SIGNOFF_VREFL"])
+            self.vrefh = float(environ["SIGNOFF_VREFH"])
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.folder = Path(environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+        except ValueError as error:
+            raise BenchError(f"bad corner value: {error}") from None
+        self.lsb = (self.vrefh - self.vrefl) / 1024
+
+    def level(self, code):
+        """Input voltage at the centre of a code."""
+        return self.vrefl + code * self.lsb
+
+
+def start_time():
+    """First falling clock edge, where STCONV starts cycle 1 from idle."""
+    return PERIOD / 2
+
+
+def stconv_time():
+    """STCONV rises 30 ns before the first falling edge, together with the input step."""
+    return start_time() - 30e-9
+
+
+def read_time(index):
+    """Middle of cycle 13 of conversion index, where EOC is high and DOUT valid."""
+    return start_time() + (CYCLES * index + CYCLES - 0.5) * PERIOD
+
+
+# Decks
+
+def pwl_input(levels, vrefl, vrefh):
+    """VIN for each conversion, moved 20 ns into its cycle 1 with a 100 ns ramp.
+
+    The converter idles at the far end of the span, and the first input arrives in one
+    10 ns step together with STCONV, so that every run starts with a full-scale step.
+    """
+    far = vrefh if abs(levels[0] - vrefl) < abs(levels[0] - vrefh) else vrefl
+    step = stconv_time()
+    points = [f"0 {far:.9f}", f"{step:.12g} {far:.9f}", f"{step + 10e-9:.12g} {levels[0]:.9f}"]
+    for index in range(1, len(levels)):
+        begin = start_time() + CYCLES * index * PERIOD + 20e-9
+        points += [f"{begin:.12g} {levels[index - 1]:.9f}", f"{begin + 100e-9:.12g} {levels[index]:.9f}"]
+    return " ".join(points)
+
+
+def bits(word, width=4):
+    if not 0 <= word < 1 << width:
+        raise BenchError(f"word {word} does not fit {width} bits")
+    return [(word >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def level_file(path):
+    return Path(path).read_text().replace("$ROOT", str(ROOT))
+
+
+def deck(corner, levels, words, supply_window=None):
+    """Deck text for back-to-back conversions of the given input voltages."""
+    offset_bits, gain_bits = bits(words[0]), bits(words[1])
+    trim_sources = [f"vto{3 - index} to{3 - index} 0 {bit * corner.vdd}" for index, bit in enumerate(offset_bits)]
+    trim_sources += [f"vtg{3 - index} tg{3 - index} 0 {bit * corner.vdd}" for index, bit in enumerate(gain_bits)]
+    stop = read_time(len(levels) - 1) + PERIOD / 4
+    measures = []
+    for index in range(len(levels)):
+        moment = read_time(index)
+        measures.append(f"meas tran eoc_{index} find v(eoc) at={moment:.12g}")
+        measures.append(f"meas tran eocb_{index} find v(eoc) at={moment - PERIOD:.12g}")
+        measures += [f"meas tran bit_{index}_{bit} find v(dout{bit}) at={moment:.12g}" for bit in range(10)]
+    if supply_window:
+        measures.append(f"meas tran idd_avg avg i(vdd) from={supply_window[0]:.12g} to={supply_window[1]:.12g}")
+    saves = " ".join([f"v(dout{bit})" for bit in range(10)] + ["v(eoc)"] + (["i(vdd)"] if supply_window else []))
+    return "\n".join([
+        f"* Konlad whole converter at {corner.name}, {len(levels)} conversions",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        level_file(ROOT / "spice" / "konlad_comparator.sp"),
+        level_file(ROOT / "spice" / "konlad_adc.sp"),
+        ".options method=gear reltol=1e-4",
+        "vdd vdd 0 {vdd}",
+        "vrefh refh_source 0 {vrefh}",
+        "rrefh refh_source vrefh 10",
+        "vrefl refl_source 0 {vrefl}",
+        "rrefl refl_source vrefl 10",
+        f"vin vin_source 0 pwl({pwl_input(levels, corner.vrefl, corner.vrefh)})",
+        "rin vin_source vin 1k",
+        "ibias vdd ibias 5u",
+        f"vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD / 2 - 1e-9:.12g} {PERIOD:.12g})",
+        "rclk clk_source clk 100",
+        "vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})",
+        f"vstconv stconv 0 pwl(0 0 {stconv_time():.12g} 0 {stconv_time() + 100e-12:.12g} {{vdd}})",
+        *trim_sources,
+        "xadc vdd 0 vin vrefh vrefl ibias clk rst_n stconv to3 to2 to1 to0 tg3 tg2 tg1 tg0",
+        "+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc konlad_adc",
+        f".save {saves}",
+        f".tran 2n {stop:.12g} 0 20n",
+        ".control",
+        "run",
+        *measures,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# Readout
+
+_MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+def parse_measures(text):
+    """Every 'name = number' line of an ngspice log, by name."""
+    found = {}
+    for line in text.splitlines():
+        match = _MEASURE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def codes(measures, count, vdd):
+    """The code of each conversion from the DOUT levels at its read instant."""
+    result = []
+    for index in range(count):
+        try:
+            eoc, eoc_before = measures[f"eoc_{index}"], measures[f"eocb_{index}"]
+            levels = [measures[f"bit_{index}_{bit}"] for bit in range(10)]
+        except KeyError as missing:
+            raise BenchError(f"conversion {index}: {missing.args[0]} was not measured") from None
+        if eoc < 0.9 * vdd or eoc_before > 0.1 * vdd:
+            raise BenchError(f"conversion {index}: EOC is not a one-cycle pulse at its read instant")
+        code = 0
+        for bit, level in enumerate(levels):
+            if 0.1 * vdd < level < 0.9 * vdd:
+                raise BenchError(f"conversion {index}: DOUT{bit} at {level:.3f} V is no logic level")
+            code |= (level > vdd / 2) << bit
+        result.append(code)
+    return result
+
+
+def error_lsb(found, expected):
+    """Worst |code - ideal| over the DC inputs."""
+    if not expected or len(found) != len(expected):
+        raise BenchError(f"{len(found)} codes for {len(expected)} inputs")
+    return max(abs(code - ideal) for code, ideal in zip(found, expected))
+
+
+_FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error", re.I | re.M)
+
+
+def simulate(corner, name, levels, words, supply_window=None):
+    """One ngspice run in its own folder; returns the codes and the measures."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(corner, levels, words, supply_window))
+    try:
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise BenchError(f"cannot run ngspice in {folder}: {error.strerror}") from None
+    text = (folder / "run.log").read_text(errors="replace")
+    failure = _FAILURE.search(text)
+    if done.returncode or failure:
+        reason = failure[0].strip() if failure else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in {folder}: {reason}")
+    measures = parse_measures(text)
+    return codes(measures, len(levels), corner.vdd), measures
+
+
+def run_many(corner, jobs, workers):
+    """Run (name, levels, words) jobs in parallel, one ngspice thread each."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(simulate, corner, name, levels, words) for name, levels, words in jobs}
+        return {name: future.result()[0] for name, future in futures.items()}
+
+
+def split(items, parts):
+    size = -(-len(items) // parts)
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
+# Trim
+
+def read_words(path=WORDS_FILE):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    words = dict(re.findall(r"(?m)^\.param\s+trim_(offset|gain)\s*=\s*(\d+)\s*$", text))
+    if set(words) != {"offset", "gain"}:
+        raise BenchError(f"{path} lacks trim_offset or trim_gain")
+    return int(words["offset"]), int(words["gain"])
+
+
+def sweep_levels(corner, transition):
+    """Quarter-LSB steps 1 LSB either side of a located transition."""
+    return [transition + (step - SWEEP_STEPS // 2) * corner.lsb / 4 for step in range(SWEEP_STEPS)]
+
+
+def locate(corner, code):
+    """Estimate of the transition into target code from the code found at its ideal voltage."""
+    target = corner.level(TRIM_TARGETS[code[0]] - 0.5)
+    return target + (TRIM_TARGETS[code[0]] - 0.5 - code[1]) * corner.lsb
+
+
+def compute_trim(corner, words, sweeps, name):
+    """Run the trim computation on the sweeps; returns its figures."""
+    lines = [f"vrefl_uv {corner.vrefl * 1e6:.6f}", f"lsb_uv {corner.lsb * 1e6:.6f}", f"words {words[0]} {words[1]}"]
+    for side, (levels, found) in sweeps.items():
+        lines += [f"{side} {level * 1e6:.6f} {code}" for level, code in zip(levels, found)]
+    data = corner.folder / f"{name}.dat"
+    data.write_text("\n".join(lines) + "\n")
+    try:
+        done = subprocess.run(["vvp", "-n", str(ROOT / "build" / "rtl" / "konlad_trim.vvp"), f"+data={data}"],
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"cannot run the trim computation: {error.strerror}") from None
+    figures = parse_measures(done.stdout)
+    wanted = ("offset_word", "gain_word", "offset_lsb", "gain_lsb")
+    if done.returncode or any(key not in figures for key in wanted):
+        error = next((line for line in done.stdout.splitlines() if line.startswith("ERROR")), f"exit code {done.returncode}")
+        raise BenchError(f"trim computation on {data}: {error}")
+    return {key: figures[key] for key in wanted}
+
+
+def measure_transitions(corner, words, workers, extra=()):
+    """Locate both transitions, sweep across them, and compute the trim; extra jobs share the sweep runs."""
+    located = run_many(corner, [(f"locate_{words[0]}_{words[1]}",
+                                 [corner.level(TRIM_TARGETS[side] - 0.5) for side in ("low", "high")], words)], 1)
+    found = next(iter(located.values()))
+    centres = {side: locate(corner, (side, code)) for side, code in zip(("low", "high"), found)}
+    levels = {side: sweep_levels(corner, centre) for side, centre in centres.items()}
+    flat = [(side, level) for side in ("low", "high") for level in levels[side]]
+    chunks = split(flat, max(1, workers - len(extra)))
+    jobs = [(f"sweep_{words[0]}_{words[1]}_{index}", [level for _, level in chunk], words) for index, chunk in enumerate(chunks)]
+    results = run_many(corner, jobs + list(extra), workers)
+    codes_by_side = {"low": [], "high": []}
+    for (name, _, _), chunk in zip(jobs, chunks):
+        for (side, _), code in zip(chunk, results[name]):
+            codes_by_side[side].append(code)
+    sweeps = {side: (levels[side], codes_by_side[side]) for side in ("low", "high")}
+    return compute_trim(corner, words, sweeps, f"trim_{words[0]}_{words[1]}"), results
+
+
+def trim(corner, workers):
+    nominal = (8, 8)
+    before, _ = measure_transitions(corner, nominal, workers)
+    words = (int(before["offset_word"]), int(before["gain_word"]))
+    inputs = [corner.level(code) for code in DC_CODES]
+    dc_jobs = [(f"dc_{index}", chunk, words) for index, chunk in enumerate(split(inputs, 2))]
+    after, results = measure_transitions(corner, words, workers, extra=dc_jobs)
+    found = [code for name, _, _ in dc_jobs for code in results[name]]
+    return words, before, after, found
+
+
+# Commands
+
+def command_trim(corner, arguments):
+    words, before, after, found = trim(corner, arguments.jobs)
+    print(f"offset_word = {words[0]}")
+    print(f"gain_word = {words[1]}")
+    print(f"offset_before_lsb = {before['offset_lsb']:.4g}")
+    print(f"gain_before_lsb = {before['gain_lsb']:.4g}")
+    print(f"offset_after_lsb = {after['offset_lsb']:.4g}")
+    print(f"gain_after_lsb = {after['gain_lsb']:.4g}")
+    for ideal, code in zip(DC_CODES, found):
+        print(f"input at code {ideal}: {code}")
+    print(f"error_lsb = {error_lsb(found, DC_CODES)}")
+    production = read_words(arguments.words)
+    if production != words:
+        print(f"trim: found words {words[0]} {words[1]}, {arguments.words} holds {production[0]} {production[1]}; "
+              "run 'make trim'", file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_convert(corner, arguments):
+    words = read_words(arguments.words)
+    targets = arguments.codes or DC_CODES
+    inputs = [corner.level(code) for code in targets]
+    jobs = [(f"convert_{index}", chunk, words) for index, chunk in enumerate(split(inputs, arguments.jobs))]
+    results = run_many(corner, jobs, arguments.jobs)
+    found = [code for name, _, _ in jobs for code in results[name]]
+    for ideal, code in zip(targets, found):
+        print(f"input at code {ideal}: {code}")
+    print(f"error_lsb = {error_lsb(found, targets)}")
+    return 0
+
+
+def command_supply(corner, arguments):
+    # Two conversions after the first, at mid-scale and near full scale
+    levels = [corner.level(512), corner.level(300), corner.level(900)]
+    window = (start_time() + CYCLES * PERIOD, start_time() + 3 * CYCLES * PERIOD)
+    _, measures = simulate(corner, "supply", levels, read_words(arguments.words), window)
+    if "idd_avg" not in measures:
+        raise BenchError("the supply current was not measured")
+    print(f"idd_ua = {-measures['idd_avg'] * 1e6:.4g}")
+    return 0
+
+
+def command_words(arguments):
+    """trim/words text from the log of a trim bench run."""
+    try:
+        text = Path(arguments.log).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read {arguments.log}: {error.strerror}") from None
+    found = parse_measures(text)
+    words = []
+    for key in ("offset_word", "gain_word"):
+        value = found.get(key)
+        if value is None or value != int(value) or not 0 <= value <= 15:
+            raise BenchError(f"{arguments.log} holds no valid {key}")
+        words.append(int(value))
+    print("* Production trim words, generated by 'make trim' from the trim bench at tt; do not edit")
+    print(f".param trim_offset = {words[0]}")
+    print(f".param trim_gain = {words[1]}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("command", choices=("trim", "convert", "supply", "words"))
+    parser.add_argument("log", nargs="?", help="trim bench log, for the words command")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("--words", default=str(WORDS_FILE))
+    parser.add_argument("--codes", type=lambda text: [int(code) for code in text.split(",")],
+                        help="convert these code centres instead of the eight DC inputs")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "words":
+            return command_words(arguments)
+        corner = Corner(os.environ)
+        command = {"trim": command_trim, "convert": command_convert, "supply": command_supply}[arguments.command]
+        return command(corner, arguments)
+    except BenchError as error:
+        print(f"{arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,187 @@
+Konlad comparator: +/-390 uV decisions, each after an opposite full-scale decision
+
+.include spice/konlad_comparator.sp
+
+* clock and control timing
+.param period={1/650k} half={period/2} edge=100p
+.param logic_delay=1n dac_delay=10n
+.param t_sample={period + logic_delay} t_az={2*period + half} t_conv={3*period + logic_delay}
+
+* input and trip level
+* With Cg and Cr the trip level of VDAC is (VIN + c VREFL)/(1 + c) + (VB - VA), c = Cg/Cin,
+* and a change of VDAC counts 1 + c times at the input. c comes from the plate sizes of
+* konlad_frontend and must follow them.
+.param lsb={(vrefh - vrefl)/1024}
+.param vin_level=0.6
+.param c_in={31.6*31.6*1.5 + 4*31.6*0.04} c_gain={2.2*2.2*1.5 + 4*2.2*0.04}
+.param c_ratio={c_gain/c_in}
+.param va_level={vrefl + 3.5*lsb} vb_level={va_level + 0.5*lsb}
+.param trip={(vin_level + c_ratio*vrefl)/(1 + c_ratio) + vb_level - va_level}
+.param decision=390u
+.param dac_low={trip - decision/(1 + c_ratio)} dac_high={trip + decision/(1 + c_ratio)}
+
+.param small=40u
+.param small_low={trip - small/(1 + c_ratio)} small_high={trip + small/(1 + c_ratio)}
+
+* DAC step, 0.4 V in the first run and 16 LSB in the second
+.param dac_step=0.4
+.param od_high={dac_low + dac_step} od_low={dac_high - dac_step}
+.param dac_previous={vin_level - 0.4}
+
+* supply, references and bias
+vsupply vdd 0 {vdd}
+vrefl_source vrefl_drive 0 {vrefl}
+rrefl vrefl_drive vrefl 10
+* VREFL line load; without it the 10 Ohm node alone stalled the time step at ff_hot
+crefl vrefl 0 200f
+
+* VA and VB from the offset sub-ladder, about 60 kOhm each
+va_source va_drive 0 {va_level}
+ra va_drive va 60k
+vb_source vb_drive 0 {vb_level}
+rb vb_drive vb 60k
+
+* VCM is coarse node 16 of the string, about 5 kOhm
+vcm_source vcm_drive 0 {vrefl + 0.2}
+rcm vcm_drive vcm 5k
+ibias vdd ibias 5u
+
+* input through 1 kOhm
+vin_source vin_drive 0 {vin_level}
+rin vin_drive vin 1k
+
+* DAC behind the string's Thevenin resistance and load
+* Cycle 0 stands for the end of the previous conversion, so sampling starts with a full
+* plate kick. After sampling come a +/-40 uV pair for the small-signal gain, then three
+* groups of overdrive, test and the test level held for one more latch instant, which
+* gives the settled value. The last positive test follows the negative overdrive that
+* puts the first top plate near VSS.
+.param t1={period + dac_delay} t3={3*period + dac_delay} t4={4*period + dac_delay}
++ t5={5*period + dac_delay} t6={6*period + dac_delay} t8={8*period + dac_delay}
++ t9={9*period + dac_delay} t11={11*period + dac_delay} t12={12*period + dac_delay}
+vdac_source dac_drive 0 pwl(0 {dac_previous} {t1} {dac_previous} {t1 + 1n} {small_low}
++ {t4} {small_low} {t4 + 1n} {small_high} {t5} {small_high} {t5 + 1n} {od_high}
++ {t6} {od_high} {t6 + 1n} {dac_low} {t8} {dac_low} {t8 + 1n} {od_low}
++ {t9} {od_low} {t9 + 1n} {dac_high} {t11} {dac_high} {t11 + 1n} {od_high}
++ {t12} {od_high} {t12 + 1n} {dac_low})
+rdac dac_drive vdac 10k
+cdac vdac 0 150f
+
+* control lines as the logic drives them, each through a bridge-like 1 kOhm
+vclk_source clk_drive 0 pulse(0 {vdd} {half} {edge} {edge} {half - edge} {period})
+rclk clk_drive clk 1k
+vaz_source az_drive 0 pwl(0 {vdd} {t_az} {vdd} {t_az + edge} 0)
+raz az_drive az 1k
+vsample_source sample_drive 0 pwl(0 0 {t_sample} 0 {t_sample + edge} {vdd} {t_conv} {vdd}
++ {t_conv + edge} 0)
+rsample sample_drive sample 1k
+vconv_source conv_drive 0 pwl(0 {vdd} {t_sample} {vdd} {t_sample + edge} 0 {t_conv} 0
++ {t_conv + edge} {vdd})
+rconv conv_drive conv 1k
+
+xcomparator vdd 0 vin vdac vrefl va vb vcm ibias sample conv az clk comp konlad_comparator
+
+* COMP into the logic's input bridge, 50 um of wire
+ccomp comp 0 5f
+acomp [comp] [comp_digital] comp_bridge
+.model comp_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+.options method=gear reltol=1e-4
+.save v(vdd) v(comp) v(va) v(va_drive) v(vcm) v(xcomparator.top_p) v(xcomparator.top_n)
++ v(xcomparator.stage3_p) v(xcomparator.stage3_n)
+
+.control
+let period = 1/650e3
+let half = period/2
+let t_az = 2*period + half - 1n
+let t_stop = 13*period + half + 10n
+let latch = vector(14)*period + half
+let read = latch + 400n
+let t_small_high = latch[3]
+let t_small_low = latch[4]
+let t_high = latch[7]
+let t_low = latch[10]
+
+* coarse-node source and 0.4 V steps, then the mid-tap source and 16 LSB steps
+tran 5n $&t_stop
+let latch_in = v(xcomparator.stage3_p) - v(xcomparator.stage3_n)
+let top = v(xcomparator.top_n) - v(xcomparator.top_p)
+let top_error = v(xcomparator.top_p) - v(vcm)
+let va_error = v(va) - v(va_drive)
+meas tran vdd_run find v(vdd) at=1n
+meas tran top_residual find top_error at=$&t_az
+meas tran va_residual find va_error at=$&t_az
+set threshold = "$&vdd_run"
+set top_residual_uv = "$&top_residual"
+set va_residual_uv = "$&va_residual"
+
+* three tests: sign, settled error and the held level
+let wrong = 0
+let error = 0
+foreach k 6 9 12
+  let t_read = read[$k]
+  let t_latch = latch[$k]
+  let t_held = latch[$k + 1]
+  meas tran comp_now find v(comp) at=$&t_read
+  meas tran latch_now find latch_in at=$&t_latch
+  meas tran latch_held find latch_in at=$&t_held
+  let expected = ($k ne 9)
+  let wrong = wrong + ((comp_now gt $threshold/2) ne expected)
+  let error_now = abs(latch_now - latch_held)
+  let error = (error + error_now + abs(error - error_now))/2
+end
+
+* gains from the held tests and from the +/-40 uV pair
+meas tran latch_high find latch_in at=$&t_high
+meas tran latch_low find latch_in at=$&t_low
+meas tran top_high find top at=$&t_high
+meas tran top_low find top at=$&t_low
+meas tran latch_small_high find latch_in at=$&t_small_high
+meas tran latch_small_low find latch_in at=$&t_small_low
+meas tran top_small_high find top at=$&t_small_high
+meas tran top_small_low find top at=$&t_small_low
+let decision_gain = (latch_high - latch_low)/(top_high - top_low)
+let small_gain = (latch_small_high - latch_small_low)/(top_small_high - top_small_low)
+set wrong_coarse = "$&wrong"
+set error_coarse = "$&error"
+set decision_gain = "$&decision_gain"
+set small_gain = "$&small_gain"
+
+* mid-tap source
+alterparam dac_step = 12.5m
+reset
+alter rdac = 400k
+tran 5n $&t_stop
+let latch_in = v(xcomparator.stage3_p) - v(xcomparator.stage3_n)
+let top = v(xcomparator.top_n) - v(xcomparator.top_p)
+let wrong = $wrong_coarse
+let error = $error_coarse
+foreach k 6 9 12
+  let t_read = read[$k]
+  let t_latch = latch[$k]
+  let t_held = latch[$k + 1]
+  meas tran comp_now find v(comp) at=$&t_read
+  meas tran latch_now find latch_in at=$&t_latch
+  meas tran latch_held find latch_in at=$&t_held
+  let expected = ($k ne 9)
+  let wrong = wrong + ((comp_now gt $threshold/2) ne expected)
+  let error_now = abs(latch_now - latch_held)
+  let error = (error + error_now + abs(error - error_now))/2
+end
+meas tran latch_small_high find latch_in at=$&t_small_high
+meas tran latch_small_low find latch_in at=$&t_small_low
+meas tran top_small_high find top at=$&t_small_high
+meas tran top_small_low find top at=$&t_small_low
+let small_gain_mid = (latch_small_high - latch_small_low)/(top_small_high - top_small_low)
+
+* figures
+let wrong_decisions = wrong
+let chain_gain = ($small_gain + small_gain_mid - abs($small_gain - small_gain_mid))/2
+let residual_uv = 1e6*error/$decision_gain
+let decision_gain = $decision_gain
+let top_residual_uv = 1e6*$top_residual_uv
+let va_residual_uv = 1e6*$va_residual_uv
+print wrong_decisions residual_uv chain_gain decision_gain top_residual_uv va_residual_uv
+.endc
+
+.end

@@ -1,0 +1,74 @@
+Konlad preamp chain input noise, an estimate from .noise
+
+* ngspice has no periodic noise analysis, so this is the chain's small-signal noise with AZ open.
+* It leaves out the kT/C noise sampled when AZ opens and the noise of the string and sampler.
+* The output noise from 1 kHz to 1 GHz, well past the chain bandwidth, is divided by the gain at
+* 10 kHz, which gives the input noise in the chain's own noise bandwidth.
+
+* supply, VCM tap and bias
+vsupply vdd 0 {vdd}
+vcm_source vcm_drive 0 {vrefl + 0.2}
+rcm vcm_drive vcm 5k
+ibias vdd ibias 5u
+xbias vdd 0 ibias bias_n1 bias_n2 bias_n3 bias_c1 bias_c2 bias_c3 konlad_bias
+
+* input on Cin, Cr on the DAC; source resistances kept quiet so only the chain counts
+vin_source vin_drive 0 dc {vrefl + 0.4} ac 1
+rin vin_drive vin 1k noisy=0
+vdac_source dac_drive 0 {vrefl + 0.4}
+rdac dac_drive dac 10k noisy=0
+xcin top_p vin cap_cmim w=31.6u l=31.6u
+xcr top_n dac cap_cmim w=31.6u l=31.6u
+ctop_p top_p 0 12f
+ctop_n top_n 0 12f
+
+* The floating plates hold VCM from auto-zero. The inductors set that operating point and
+* are open above 100 Hz, and they make no noise.
+lhold_top_p top_p vcm 1g
+lhold_top_n top_n vcm 1g
+lhold_1p stage1_p vcm 1g
+lhold_1n stage1_n vcm 1g
+lhold_2p stage2_p vcm 1g
+lhold_2n stage2_n vcm 1g
+lhold_3p stage3_p vcm 1g
+lhold_3n stage3_n vcm 1g
+
+* AZ open
+raz az 0 1k
+
+xpreamp_1 vdd 0 top_n top_p stage1_p stage1_n vcm az bias_n1 bias_c1 cmfb_1 cmfb_1 konlad_preamp
+xpreamp_2 vdd 0 stage1_p stage1_n stage2_p stage2_n vcm az bias_n2 bias_c2 cmfb_2 cmfb_2 konlad_preamp
+xpreamp_3 vdd 0 stage2_p stage2_n stage3_p stage3_n vcm az bias_n3 bias_c3 cmfb_3 cmfb_3 konlad_preamp
+
+* latch load, reset
+vclk clk 0 0
+xlatch vdd 0 stage3_p stage3_n vcm az clk comp konlad_latch
+ccomp comp 0 5f
+
+* interstage wire estimate
+cwire_1p stage1_p 0 6f
+cwire_1n stage1_n 0 6f
+cwire_2p stage2_p 0 6f
+cwire_2n stage2_n 0 6f
+cwire_3p stage3_p 0 6f
+cwire_3n stage3_n 0 6f
+
+.control
+ac dec 20 1k 1g
+let chain = mag(v(stage3_p) - v(stage3_n))
+meas ac chain_gain find chain at=10k
+set gain = "$&chain_gain"
+
+* One summary point lists every device. The figure is printed only if the first-stage
+* gain resistor shows thermal noise, because a silent poly resistor would flatter the result.
+noise v(stage3_p, stage3_n) vin_source dec 20 1k 1g 1000
+setplot noise2
+let resistor_noise = "onoise_total_n.xpreamp_1.xsense_p.nr1_body thermal noise"
+let input_noise = 1e6 * onoise_total / $gain
+echo first-stage sense resistor at the output: $&resistor_noise V rms
+if resistor_noise > 1e-6
+  echo input_noise_uv = $&input_noise
+end
+.endc
+
+.end

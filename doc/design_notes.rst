@@ -1,0 +1,70 @@
+Design notes
+============
+
+These are the design failures met while building Konlad, each with its cause and the fix
+that was made. Figures come from schematic simulation unless a note says otherwise.
+
+Logic bridge read no output wider than 32 bits
+----------------------------------------------
+
+The first whole-converter run held AZ, SAMPLE and CONV at odd levels and never converted,
+and one conversion ran for more than 16 minutes of CPU before it was stopped. The
+d_cosim wrapper had one 58-bit output port, and the Icarus bridge (ivlng) passes no port
+wider than 32 bits, so the logic's outputs never reached ngspice. No error is printed.
+The wrapper now sends the same 58 signals through two ports of 26 and 32 bits, which
+d_cosim joins in order into one node vector. A test (tests/test_cosim.py) runs the
+logic through d_cosim in ngspice and checks reset, the cycle sequence and the decodes,
+so a silent bridge fails ``make test``.
+
+String taps merged with control ports
+-------------------------------------
+
+The first DC run of the string gave a 44.6 uA reference current, a negative switch
+resistance, a 13 LSB boundary step and 78 LSB of coarse INL. The fine-string taps were
+named ``fine1`` to ``fine3`` and ngspice folds the case of node names, so three taps were
+shorted to the ports ``FINE1`` to ``FINE3``. The taps are now ``fine_tap1`` and so on,
+and the generated netlist was checked for any other internal net that matches a port.
+
+PMOS junction leakage bows the string at ff_hot
+-----------------------------------------------
+
+At 105 C the kit's PMOS drains leak about 20 pA/um from the n-well. Spread over the
+column and row switches, this bent the coarse nodes by 0.76 LSB at ff_hot. The switches
+are now split by where they sit: row 0 (near VREFL) uses NMOS only, row 3 (near VREFH)
+PMOS only, and row 1 mostly NMOS. The bow dropped to 0.43 LSB. What remains comes from
+the PMOS of the fine selector and the mid-rail row switches.
+
+Fine selector loaded the DAC
+----------------------------
+
+With 10 um transmission gates at every level of the fine selector, about 0.8 pF hung on
+the fine taps and 0.3 pF on the VDAC path. The DAC time constant was 138 ns at tt and a
+row step took 1192 ns to settle. The selector is tapered to 3, 3, 4 and 6 um from the
+taps to VDAC, and the fine string was cut from 0.90 to 0.82 MOhm. A row step onto a mid
+tap now settles in 641 ns at ss_cold.
+
+CMFB phase margin with AZ low
+-----------------------------
+
+The first preamp showed 32 to 36 degrees of CMFB phase margin once AZ opened. The common
+mode loop crosses over at about half the differential gain-bandwidth, and the second pole
+sat near 30 MHz on the large load gates at CMO. The loads went from 2/2 to 1/1 with
+0.25/1 diodes, the CMFB pair from 2/0.3 to 1/0.5, and a 3.5 um MIM capacitor was added
+from each output to VSS. Moving the bandwidth capacitors from the sense node to VSS made
+things worse (8 degrees), because it exposed the pole of the 125 kOhm sense midpoint, so
+they stayed where they were.
+
+Preamp flicker noise
+--------------------
+
+With a 4/0.3 input pair the chain's input noise estimate was 117 uV rms, set by flicker
+noise whose corner sits near the chain bandwidth. An 8/0.5 pair (3.3 times the gate area)
+brings it to 86.6 uV at the cost of about 10 % of stage gain.
+
+Floating plates in the CMFB bench
+---------------------------------
+
+In a DC solution with AZ low, gate leakage pulls the floating storage plates to 0.63 V,
+which starves the next stage's tail. A 1 GOhm hold adds a 1 kHz pole and noise. The bench
+holds each plate at VCM through a 1 GH inductor, which is exact at DC and open at the
+frequencies of the loop.

@@ -1,0 +1,169 @@
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import adc  # noqa: E402
+
+
+def corner(folder="/tmp"):
+    return adc.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_VREFL": "0.2", "SIGNOFF_VREFH": "1.0",
+                       "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": folder})
+
+
+def measures_for(found, vdd=1.2):
+    """Measures as the deck prints them for a list of codes."""
+    text = []
+    for index, code in enumerate(found):
+        text.append(f"eoc_{index}              =  {vdd:.6e}")
+        text.append(f"eocb_{index}             =  {0:.6e}")
+        text += [f"bit_{index}_{bit}           =  {vdd * ((code >> bit) & 1):.6e}" for bit in range(10)]
+    return adc.parse_measures("\n".join(text))
+
+
+class Readout(unittest.TestCase):
+    def test_known_codes(self):
+        found = [3, 130, 255, 256, 511, 512, 768, 1020]
+        self.assertEqual(adc.codes(measures_for(found), len(found), 1.2), found)
+
+    def test_measure_lines_with_extras(self):
+        text = "tpd                 =  5.250992e-11 targ=  1.1e-09 trig=  1.05e-09\nnoise line\nidd_avg = -1.5e-04"
+        self.assertEqual(adc.parse_measures(text), {"tpd": 5.250992e-11, "idd_avg": -1.5e-4})
+
+    def test_missing_bit_fails(self):
+        measures = measures_for([512])
+        del measures["bit_0_3"]
+        with self.assertRaises(adc.BenchError):
+            adc.codes(measures, 1, 1.2)
+
+    def test_undecided_level_fails(self):
+        measures = measures_for([512])
+        measures["bit_0_9"] = 0.6
+        with self.assertRaises(adc.BenchError):
+            adc.codes(measures, 1, 1.2)
+
+    def test_eoc_low_or_long_fails(self):
+        for name, level in (("eoc_0", 0.0), ("eocb_0", 1.2)):
+            measures = measures_for([512])
+            measures[name] = level
+            with self.assertRaises(adc.BenchError, msg=name):
+                adc.codes(measures, 1, 1.2)
+
+    def test_fewer_conversions_than_asked_fails(self):
+        with self.assertRaises(adc.BenchError):
+            adc.codes(measures_for([1, 2]), 3, 1.2)
+
+
+class Error(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        self.assertEqual(adc.error_lsb([3, 132], [3, 130]), 2)
+        self.assertEqual(adc.error_lsb([5, 130], [3, 130]), 2)
+        self.assertEqual(adc.error_lsb([1, 131], [3, 130]), 2)
+
+    def test_sign_does_not_cancel(self):
+        self.assertEqual(adc.error_lsb([4, 129], [3, 130]), 1)
+
+    def test_count_mismatch_fails(self):
+        for found in ([], [3]):
+            with self.assertRaises(adc.BenchError):
+                adc.error_lsb(found, [3, 130])
+
+
+class Trim(unittest.TestCase):
+    def test_locate_moves_against_the_code(self):
+        here = corner()
+        lsb = here.lsb
+        # Code 64 at the ideal transition: the transition lies half an LSB lower
+        self.assertAlmostEqual(adc.locate(here, ("low", 64)), here.level(63.5) - 0.5 * lsb, places=12)
+        self.assertAlmostEqual(adc.locate(here, ("low", 61)), here.level(63.5) + 2.5 * lsb, places=12)
+        self.assertAlmostEqual(adc.locate(here, ("high", 962)), here.level(959.5) - 2.5 * lsb, places=12)
+
+    def test_sweep_spans_one_lsb_each_side(self):
+        here = corner()
+        levels = adc.sweep_levels(here, 0.25)
+        self.assertEqual(len(levels), 9)
+        self.assertAlmostEqual(levels[0], 0.25 - here.lsb, places=12)
+        self.assertAlmostEqual(levels[-1], 0.25 + here.lsb, places=12)
+        self.assertAlmostEqual(levels[1] - levels[0], here.lsb / 4, places=12)
+
+    def test_words_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "words")
+            path.write_text("* generated\n.param trim_offset = 9\n.param trim_gain = 6\n")
+            self.assertEqual(adc.read_words(path), (9, 6))
+            for text in ("", ".param trim_offset = 9\n", ".param trim_offset = x\n.param trim_gain = 6\n"):
+                path.write_text(text)
+                with self.assertRaises(adc.BenchError, msg=text):
+                    adc.read_words(path)
+            with self.assertRaises(adc.BenchError):
+                adc.read_words(Path(folder, "none"))
+
+
+class Deck(unittest.TestCase):
+    def test_trim_bits_most_significant_first(self):
+        self.assertEqual(adc.bits(8), [1, 0, 0, 0])
+        self.assertEqual(adc.bits(3), [0, 0, 1, 1])
+        with self.assertRaises(adc.BenchError):
+            adc.bits(16)
+
+    def test_input_changes_inside_cycle_one(self):
+        points = adc.pwl_input([0.3, 0.5], 0.2, 1.0).split()
+        times = [float(value) for value in points[0::2]]
+        begin = adc.start_time() + adc.CYCLES * adc.PERIOD
+        self.assertAlmostEqual(times[3], begin + 20e-9, delta=1e-12)
+        self.assertAlmostEqual(times[4], begin + 120e-9, delta=1e-12)
+        self.assertEqual([float(value) for value in points[1::2]], [1.0, 1.0, 0.3, 0.3, 0.5])
+
+    def test_first_input_is_a_full_scale_step_with_stconv(self):
+        for first, far in ((0.21, 1.0), (0.99, 0.2)):
+            points = adc.pwl_input([first], 0.2, 1.0).split()
+            times = [float(value) for value in points[0::2]]
+            self.assertEqual([float(value) for value in points[1::2]], [far, far, first])
+            self.assertAlmostEqual(times[1], adc.stconv_time(), delta=1e-12)
+            self.assertLess(times[2], adc.start_time())
+
+    def test_read_instant_is_mid_cycle_thirteen(self):
+        self.assertAlmostEqual(adc.read_time(1) - adc.start_time(), (13 + 12.5) * adc.PERIOD, delta=1e-12)
+
+    def test_corner_needs_signoff(self):
+        with self.assertRaises(adc.BenchError):
+            adc.Corner({"SIGNOFF_VDD": "1.2"})
+
+
+class Words(unittest.TestCase):
+    def run_words(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            log = Path(folder, "trim.log")
+            log.write_text(text)
+            import contextlib
+            import io
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                adc.main(["words", str(log)])
+            return out.getvalue()
+
+    def test_words_from_log(self):
+        text = self.run_words("trim tt: start\noffset_word = 9\ngain_word = 6\nerror_lsb = 1\n")
+        self.assertIn(".param trim_offset = 9\n", text)
+        self.assertIn(".param trim_gain = 6\n", text)
+        self.assertTrue(text.startswith("* "))
+
+    def test_words_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "words")
+            path.write_text(self.run_words("offset_word = 3\ngain_word = 12\n"))
+            self.assertEqual(adc.read_words(path), (3, 12))
+
+    def test_bad_logs_fail(self):
+        for text in ("offset_word = 9\n", "offset_word = 9.5\ngain_word = 6\n", "offset_word = 16\ngain_word = 6\n", ""):
+            self.assertEqual(adc.main(["words", "/nonexistent/trim.log"]), 1)
+            with tempfile.TemporaryDirectory() as folder:
+                log = Path(folder, "trim.log")
+                log.write_text(text)
+                self.assertEqual(adc.main(["words", str(log)]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
