@@ -15,6 +15,7 @@ DC_CODES = (3, 130, 255, 256, 511, 512, 768, 1020)
 TRIM_TARGETS = {"low": 64, "high": 960}
 SWEEP_STEPS = 9  # quarter-LSB steps, 1 LSB either side of the located transition
 WORDS_FILE = ROOT / "trim" / "words"
+RAMP = 100e-9  # supplies, references and the bench current rise from zero over this time
 
 
 class BenchError(Exception):
@@ -82,6 +83,15 @@ def bits(word, width=4):
     return [(word >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
+def ramp(value):
+    """A source that rises from zero at power-up.
+
+    The decks start from zero with uic rather than from an operating point, because the
+    operating point of the latches and the CMFB loops fails to converge at ss_cold.
+    """
+    return f"pwl(0 0 {RAMP:.12g} {value})"
+
+
 def level_file(path):
     return Path(path).read_text().replace("$ROOT", str(ROOT))
 
@@ -89,8 +99,8 @@ def level_file(path):
 def deck(corner, levels, words, supply_window=None):
     """Deck text for back-to-back conversions of the given input voltages."""
     offset_bits, gain_bits = bits(words[0]), bits(words[1])
-    trim_sources = [f"vto{3 - index} to{3 - index} 0 {bit * corner.vdd}" for index, bit in enumerate(offset_bits)]
-    trim_sources += [f"vtg{3 - index} tg{3 - index} 0 {bit * corner.vdd}" for index, bit in enumerate(gain_bits)]
+    trim_sources = [f"vto{3 - index} to{3 - index} 0 {ramp(bit * corner.vdd)}" for index, bit in enumerate(offset_bits)]
+    trim_sources += [f"vtg{3 - index} tg{3 - index} 0 {ramp(bit * corner.vdd)}" for index, bit in enumerate(gain_bits)]
     stop = read_time(len(levels) - 1) + PERIOD / 4
     measures = []
     for index in range(len(levels)):
@@ -108,14 +118,14 @@ def deck(corner, levels, words, supply_window=None):
         level_file(ROOT / "spice" / "konlad_comparator.sp"),
         level_file(ROOT / "spice" / "konlad_adc.sp"),
         ".options method=gear reltol=1e-4",
-        "vdd vdd 0 {vdd}",
-        "vrefh refh_source 0 {vrefh}",
+        f"vdd vdd 0 {ramp('{vdd}')}",
+        f"vrefh refh_source 0 {ramp('{vrefh}')}",
         "rrefh refh_source vrefh 10",
-        "vrefl refl_source 0 {vrefl}",
+        f"vrefl refl_source 0 {ramp('{vrefl}')}",
         "rrefl refl_source vrefl 10",
         f"vin vin_source 0 pwl({pwl_input(levels, corner.vrefl, corner.vrefh)})",
         "rin vin_source vin 1k",
-        "ibias vdd ibias 5u",
+        f"ibias vdd ibias {ramp('5u')}",
         f"vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD / 2 - 1e-9:.12g} {PERIOD:.12g})",
         "rclk clk_source clk 100",
         "vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})",
@@ -124,7 +134,7 @@ def deck(corner, levels, words, supply_window=None):
         "xadc vdd 0 vin vrefh vrefl ibias clk rst_n stconv to3 to2 to1 to0 tg3 tg2 tg1 tg0",
         "+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc konlad_adc",
         f".save {saves}",
-        f".tran 2n {stop:.12g} 0 20n",
+        f".tran 2n {stop:.12g} 0 20n uic",
         ".control",
         "run",
         *measures,

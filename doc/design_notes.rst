@@ -68,3 +68,37 @@ In a DC solution with AZ low, gate leakage pulls the floating storage plates to 
 which starves the next stage's tail. A 1 GOhm hold adds a 1 kHz pole and noise. The bench
 holds each plate at VCM through a 1 GH inductor, which is exact at DC and open at the
 frequencies of the loop.
+
+AZ switch leakage after a full-scale decision
+---------------------------------------------
+
+At ff_hot the comparator bench made a wrong decision on the +390 uV test that follows a
+decision which drives the top plate near VSS. There the first preamp's 0.3/0.13 NMOS AZ
+switch has no gate drive left, and at 105 C it leaks about 0.5 nA from VCM, which walks
+the stored offset by about 0.5 mV. Each AZ switch is now two 0.6/0.13 devices in series,
+which keeps the on-resistance and turns the outer device hard off. Wrong decisions at
+ff_hot dropped from 14 to 4 of 20 mismatch samples. The rest is still open.
+
+Latch decisions flipped with loose tolerances
+---------------------------------------------
+
+In a latch-alone deck with trapezoidal integration and reltol 1e-3, decisions flipped back
+and forth over a 20 mV band at ss_cold. With gear and reltol 1e-4 they are clean and
+monotonic, so every deck with the latch uses both.
+
+Operating point failed at ss_cold
+---------------------------------
+
+The whole-converter deck failed to find an operating point for one of the four convert
+runs at ss_cold (gmin and source stepping and the transient operating point all failed),
+which the latches and the three CMFB loops make hard. The decks now start from zero with
+uic and ramp the supply, references and bench current over 100 ns. The logic holds reset
+for 200 ns and the converter idles for more than 2 us before sampling, so the bias and the
+CMFB loops have settled (the startup bench shows about 0.9 us).
+
+Timestep failure on the reference line
+--------------------------------------
+
+One ff_hot mismatch sample of the comparator bench stopped with a timestep too small on
+VREFL, a node with only 10 Ohm and junction capacitance. The bench now loads VREFL with
+200 fF for the reference line, as the converter's own wiring would.

@@ -9,10 +9,15 @@ xaz_buf_n az_d az_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 xaz_buf_p az_d az_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * input AZ switches
-* NMOS only, since VCM is 0.4 V. Kept narrow because an open switch whose plate swings
-* near VSS leaks about 1 nA/um at ff_hot.
-xaz_p INP az_d VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xaz_n INN az_d VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* NMOS only, since VCM is 0.4 V. Each switch is two devices in series because a single
+* open switch whose plate sits near VSS after a full-scale decision leaks about 0.5 nA
+* at ff_hot, which walks the stored offset by 0.5 mV a cycle. The stack's middle node
+* rises and turns the outer device hard off. Width 0.6 um keeps the series resistance
+* of one 0.3 um device for the 100 ns AZ time constant at ss_cold.
+xaz_p_outer INP az_d az_mid_p VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xaz_p_inner az_mid_p az_d VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xaz_n_outer INN az_d az_mid_n VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xaz_n_inner az_mid_n az_d VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * bias diodes, fed by the currents that konlad_bias sinks
 * tail 4:1 of IBN, each CMFB tail 2:1 of IBC
