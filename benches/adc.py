@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ DC_CODES = (3, 130, 255, 256, 511, 512, 768, 1020)
 TRIM_TARGETS = {"low": 64, "high": 960}
 SWEEP_STEPS = 9  # quarter-LSB steps, 1 LSB either side of the located transition
 WORDS_FILE = ROOT / "trim" / "words"
+LOGIC = ROOT / "build" / "rtl" / "konlad_sar.vvp"
 RAMP = 100e-9  # supplies, references and the bench current rise from zero over this time
 
 
@@ -186,7 +188,8 @@ def error_lsb(found, expected):
     return max(abs(code - ideal) for code, ideal in zip(found, expected))
 
 
-_FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error", re.I | re.M)
+_FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error"
+                      r"|unable to open input file|mismatched xspice/co-simulator", re.I | re.M)
 
 
 def simulate(corner, name, levels, words, supply_window=None):
@@ -194,6 +197,10 @@ def simulate(corner, name, levels, words, supply_window=None):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(corner, levels, words, supply_window))
+    try:
+        shutil.copyfile(LOGIC, folder / LOGIC.name)
+    except OSError as error:
+        raise BenchError(f"cannot copy the logic {LOGIC}: {error.strerror}; run make rtl") from None
     try:
         with open(folder / "run.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

@@ -102,3 +102,13 @@ Timestep failure on the reference line
 One ff_hot mismatch sample of the comparator bench stopped with a timestep too small on
 VREFL, a node with only 10 Ohm and junction capacitance. The bench now loads VREFL with
 200 fF for the reference line, as the converter's own wiring would.
+
+Logic path lost its capitals
+----------------------------
+
+In a clean checkout under a folder with capitals in its name, the logic never started and
+the cosimulation test failed. ngspice folds the case of the d_cosim argument, so the
+absolute path to the compiled logic pointed at a folder that does not exist, and ngspice
+only warned about it. Each run folder now gets its own copy of the compiled logic, named in
+lower case and given by a relative path. The bench script treats the warnings for a
+missing logic file and mismatched port counts as failures.

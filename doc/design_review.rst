@@ -64,8 +64,8 @@ blocks were designed. Runs named CI come from ``signoff run signoff/konlad.toml`
      - CI time
      - One-hot trees (the whole converter has 580 MOSFETs). The trim bench
        locates each transition with one conversion and steps only 1 LSB either side.
-     - One conversion costs about 67 s of CPU at tt (supply bench, three conversions,
-       202 s) and about 68 s at ss_cold (convert bench, eight conversions, 544 s). The
+     - One conversion with its power-up costs 51 s of CPU at tt and 56 s at ss_cold
+       (convert bench with one input). The
        trim bench took 13 minutes of wall time with six runs in parallel. Bench wall
        times of the CI run are in the README.
    * - RF7

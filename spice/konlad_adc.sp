@@ -39,5 +39,6 @@ aout [d_az d_sample d_conv d_col15 d_col14 d_col13 d_col12 d_col11 d_col10 d_col
 * Bridge edges as a standard cell's, not the 1 ns default
 .model konlad_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model konlad_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-.model konlad_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/konlad_sar.vvp"]
+* ngspice folds the case of this path, so each run folder holds its own copy of the logic
+.model konlad_sar d_cosim simulation="ivlng" sim_args=["konlad_sar.vvp"]
 .ends konlad_adc

@@ -1,5 +1,6 @@
 """The SAR logic through d_cosim, as the whole-converter decks run it (ngspice, no analog blocks)."""
 import re
+import shutil
 import subprocess
 import tempfile
 import unittest
@@ -26,7 +27,7 @@ def deck():
         "ain [clk rst_n stconv high high low low low high low low low] [dclk drst dst dcomp o3 o2 o1 o0 g3 g2 g1 g0] inb",
         ".model inb adc_bridge in_low=0.6 in_high=0.6",
         f"alogic [dclk drst dst dcomp o3 o2 o1 o0 g3 g2 g1 g0] [{' '.join(OUTPUTS)}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{LOGIC}"]',
+        '.model logic d_cosim simulation="ivlng" sim_args=["konlad_sar.vvp"]',
         ".control",
         "tran 10n 24u",
         f"eprint {' '.join(WATCHED)}",
@@ -62,9 +63,10 @@ class Cosim(unittest.TestCase):
             raise AssertionError(f"{LOGIC} is not built: run make rtl")
         with tempfile.TemporaryDirectory() as folder:
             Path(folder, "logic.sp").write_text(deck())
+            shutil.copyfile(LOGIC, Path(folder, LOGIC.name))
             done = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
         cls.rows = edges(done.stdout)
-        if done.returncode or not cls.rows:
+        if done.returncode or not cls.rows or "Unable to open" in done.stdout + done.stderr:
             raise AssertionError(f"ngspice gave no events:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
 
     def at(self, name, cycle, fraction):

@@ -36,10 +36,10 @@ Open items are in signoff/pending.
 The trim words found at tt and 27 C are offset @OFFSET_WORD@ and gain @GAIN_WORD@
 (trim/words, written by `make trim`).
 
-One whole-converter conversion costs about 67 s of CPU at tt (supply bench, three
-conversions in one run, 202 s) and about 68 s at ss_cold (convert bench, eight
-conversions in four runs, 544 s). Both were measured with `signoff sim` on the same
-netlists as CI.
+One whole-converter conversion, with the power-up and idle time before it, costs 51 s
+of CPU at tt and 56 s at ss_cold (`signoff sim` of the convert bench with a single input
+at code 512, on the same netlists as CI). A run of several conversions costs about 67 s
+for each (supply bench at tt, three conversions, 202 s).
 
 @WALL_TIMES@
 
