@@ -7,7 +7,7 @@ failing case. A second reading of the plan and the specification raised three mo
 (R2-1 to R2-3). The table keeps each finding, the fix as built, and the run that covers it.
 Figures are from schematic simulation. Runs named ``signoff sim`` were made while the
 blocks were designed. Runs named CI come from ``signoff run signoff/konlad.toml`` as
-``make test`` calls it.
+``make test`` calls it, in the CI run of 2026-12-24 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -28,14 +28,14 @@ blocks were designed. Runs named CI come from ``signoff run signoff/konlad.toml`
        only, rows 1 and 2 both.
      - string_dc: worst coarse-path resistance 1710, 474 and 1709 Ohm and worst boundary
        step 0.046, 0.036 and 0.075 LSB at ss_cold, ff_hot and the slow-cold crossing
-       (the crossing by hand-built header). Row segment_boundary_step in CI: @RF1_CI@.
+       (the crossing by hand-built header). Row segment_boundary_step in CI: met, worst 0.046 LSB (ss_cold).
    * - RF2
      - A 1 to 2 MOhm fine string at ss_cold makes a mid-tap step settle in about 1 us.
      - Blocks string_settling
      - Fine string of 16 rhigh units, 0.82 MOhm at tt. The fine selector is tapered from
        3 to 6 um to keep its capacitance off the taps.
      - settling bench (steps that change ROW, four of them onto fine tap 8): 641 ns at
-       ss_cold, 462 ns at tt. Row string_settling in CI: @RF2_CI@.
+       ss_cold, 462 ns at tt. Row string_settling in CI: met, 641 ns.
    * - RF3
      - A 90 ns DAC pole and three 30 ns preamp poles leave about 263 uV of a 0.4 V step
        at the latch instant.
@@ -50,7 +50,7 @@ blocks were designed. Runs named CI come from ``signoff run signoff/konlad.toml`
      - Blocks inl
      - Coarse unit 6 x 9.5 um (57 um2 of body, about 0.21 % sigma).
      - string_dc with 20 mismatch samples at tt: worst coarse endpoint INL 0.38 LSB.
-       Row string_coarse_inl in CI: @RF4_CI@. The systematic bow at ff_hot is 0.43 LSB
+       Row string_coarse_inl in CI: met, worst 0.38 LSB over 20 samples. The systematic bow at ff_hot is 0.43 LSB
        from PMOS junction leakage.
    * - RF5
      - Gain 6 a stage with the coupling dividers gives a chain gain of 115 to 146, and the
@@ -75,7 +75,7 @@ blocks were designed. Runs named CI come from ``signoff run signoff/konlad.toml`
      - The top plates are precharged to VCM and the Cin plate tracks VIN from cycle 1, so
        AZ opens 2.3 us after the kick.
      - comparator bench at ss_cold prints the top-plate residual when AZ opens:
-       -0.04 uV. convert bench inputs 3 and 1020 at ss_cold in CI: @RF7_CI@.
+       -0.04 uV. convert bench inputs 3 and 1020 at ss_cold in CI: codes 3 and 1020 exactly, error_lsb 0 over the eight inputs.
    * - RF8
      - Cg sized for 4 LSB alone ignores the reference resistances and the selector, so the
        typical part trims at word 6 or 7.
@@ -107,7 +107,7 @@ blocks were designed. Runs named CI come from ``signoff run signoff/konlad.toml`
      - Icarus tests of konlad_sar (idle start, back-to-back and reset cases) pass in
        make test. Every whole-converter run starts with a full-scale input step made
        30 ns before the edge that samples STCONV; the trim bench converts the eight inputs
-       this way with error_lsb @TRIM_ERROR@.
+       this way with error_lsb 0.
    * - R2-3
      - With about 0.16 LSB rms of noise against quarter-LSB steps, a good part often reads
        63, 64, 63, 64 across a transition, and a trim computation that rejects reversals

@@ -6,7 +6,8 @@ and -40 to 105 C, and it has production trim of offset and gain. The DAC is a tw
 resistor string with no buffer, the comparator is a sampler on MIM capacitors followed by
 three auto-zeroed preamps and a dynamic latch, and a 13-clock SAR controller in
 SystemVerilog runs the conversion from a 650 kHz clock. The references are VREFL = 0.2 V
-and VREFH = 1.0 V, so one LSB is 781 uV.
+and VREFH = 1.0 V, so one LSB is 781 uV. The architecture follows "Design and
+Implementation of a 10-bit SAR ADC" (H. Abdul Majid and R. Musa), ported to SG13G2.
 
 ```
  VIN --1k--[TG sampler]--+ Cin  +-----+   +-----+   +-----+   +-------+
@@ -26,14 +27,30 @@ and VREFH = 1.0 V, so one LSB is 781 uV.
 ## Results
 
 Every figure below comes from schematic simulation (transistors for every analog block,
-the logic running in ngspice by d_cosim) in the CI run of @CI_DATE@ (`make test`, which
+the logic running in ngspice by d_cosim) in the CI run of 2026-12-24 (`make test`, which
 calls `signoff run signoff/konlad.toml`). Nothing here comes from an extracted layout,
 because the string is not drawn yet, or from the model, which is not built yet.
 Open items are in signoff/pending.
 
-@RESULTS@
+| Figure | Limit | Result | Where |
+|---|---|---|---|
+| Eight DC inputs after trim, worst error | 1 LSB | 0 LSB | tt |
+| Eight DC inputs with the typical words, worst error | 2 LSB | 0, 0 and 1 LSB | tt, ss_cold, ff_hot |
+| VDD current at 50 kS/s | 200 uA | 48.9 uA | tt |
+| Wrong decisions at +/-390 uV, 20 mismatch samples | 0 | 0, 0 and 1 (4 of 20 samples at ff_hot) | tt, ss_cold, ff_hot; open |
+| Worst coarse-row step settled to 0.25 LSB | 700 ns | 641 ns | ss_cold |
+| CMFB phase margin, worst of the three preamps | 60 deg | 67.2 deg | ss_cold |
+| Bias start-up from VDD at 90 % | 20 us | 0.93 us | ss_cold |
+| Preamp-chain input noise from .noise (stretch, an estimate) | 100 uV | 72 to 104 uV | 104 uV at ff_hot |
+| Offset and gain error before trim | | 0.61 and 0.29 LSB | tt |
+| Offset and gain error after trim | | 0.14 and -0.29 LSB | tt |
+| Reference current through the string | 40 uA | 27.0 to 32.1 uA | over corners |
+| Fine string in coarse units | 160 | 1143 to 2627 | over corners |
+| Extra step at a segment boundary | 0.1 LSB | 0.046 LSB | ss_cold |
+| Endpoint INL of the coarse nodes, 20 mismatch samples | 0.5 LSB | 0.38 LSB | tt |
+| DNL, INL, missing codes, model agreement, SFDR | | not measured (no model yet) | |
 
-The trim words found at tt and 27 C are offset @OFFSET_WORD@ and gain @GAIN_WORD@
+The trim words found at tt and 27 C are offset 9 and gain 9
 (trim/words, written by `make trim`).
 
 One whole-converter conversion, with the power-up and idle time before it, costs 51 s
@@ -41,7 +58,22 @@ of CPU at tt and 56 s at ss_cold (`signoff sim` of the convert bench with a sing
 at code 512, on the same netlists as CI). A run of several conversions costs about 67 s
 for each (supply bench at tt, three conversions, 202 s).
 
-@WALL_TIMES@
+Wall time of each bench in the same CI run, from the first to the last file written in
+its run folders, with `signoff run` sharing 8 cores among them:
+
+| Bench | Runs | Wall time |
+|---|---|---|
+| trim | 1 (up to six ngspice runs inside) | 19.1 min |
+| comparator | 60 (3 corners x 20 samples) | 9.9 min |
+| supply | 1 | 8.1 min |
+| convert | 3 | 6.1 min |
+| string_dc | 23 | 3.9 min |
+| settling | 1 | 1.2 min |
+| startup | 3 | 0.2 min |
+| cmfb | 3 | 0.1 min |
+| noise | 3 | under 0.1 min |
+
+The whole CI run took 19 minutes of wall time and 131 minutes of CPU.
 
 ## Set-up
 
