@@ -94,10 +94,6 @@ def ramp(value):
     return f"pwl(0 0 {RAMP:.12g} {value})"
 
 
-def level_file(path):
-    return Path(path).read_text().replace("$ROOT", str(ROOT))
-
-
 def deck(corner, levels, words, supply_window=None):
     """Deck text for back-to-back conversions of the given input voltages."""
     offset_bits, gain_bits = bits(words[0]), bits(words[1])
@@ -117,8 +113,8 @@ def deck(corner, levels, words, supply_window=None):
         f"* Konlad whole converter at {corner.name}, {len(levels)} conversions",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        level_file(ROOT / "spice" / "konlad_comparator.sp"),
-        level_file(ROOT / "spice" / "konlad_adc.sp"),
+        (ROOT / "spice" / "konlad_comparator.sp").read_text(),
+        (ROOT / "spice" / "konlad_adc.sp").read_text(),
         ".options method=gear reltol=1e-4",
         f"vdd vdd 0 {ramp('{vdd}')}",
         f"vrefh refh_source 0 {ramp('{vrefh}')}",
@@ -188,7 +184,7 @@ def error_lsb(found, expected):
     return max(abs(code - ideal) for code, ideal in zip(found, expected))
 
 
-_FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error"
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error"
                       r"|unable to open input file|mismatched xspice/co-simulator", re.I | re.M)
 
 
@@ -207,7 +203,7 @@ def simulate(corner, name, levels, words, supply_window=None):
     except OSError as error:
         raise BenchError(f"cannot run ngspice in {folder}: {error.strerror}") from None
     text = (folder / "run.log").read_text(errors="replace")
-    failure = _FAILURE.search(text)
+    failure = FAILURE.search(text)
     if done.returncode or failure:
         reason = failure[0].strip() if failure else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed in {folder}: {reason}")

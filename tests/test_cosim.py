@@ -1,10 +1,15 @@
 """The SAR logic through d_cosim, as the whole-converter decks run it (ngspice, no analog blocks)."""
+import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import adc  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "build" / "rtl" / "konlad_sar.vvp"
@@ -66,7 +71,7 @@ class Cosim(unittest.TestCase):
             shutil.copyfile(LOGIC, Path(folder, LOGIC.name))
             done = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
         cls.rows = edges(done.stdout)
-        if done.returncode or not cls.rows or "Unable to open" in done.stdout + done.stderr:
+        if done.returncode or not cls.rows or adc.FAILURE.search(done.stdout + done.stderr):
             raise AssertionError(f"ngspice gave no events:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
 
     def at(self, name, cycle, fraction):
