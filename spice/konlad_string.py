@@ -22,6 +22,11 @@ Z2 = 0.38
 COLUMN_SWITCH = {0: (10, 0), 1: (40, 10), 2: (30, 30), 3: (0, 10)}
 ROW_SWITCH = {0: (20, 0), 1: (80, 40), 2: (80, 80), 3: (0, 40)}
 
+# The tap switches' n-wells sit on VREFH, the highest string voltage, not on VDD. At 105 C the
+# PMOS leaks from its well into the string in proportion to width and reverse bias, which bows
+# the coarse nodes, and the lower well voltage also lowers the on-resistance by body effect.
+SWITCH_WELL = "VREFH"
+
 # Fine selector TG width (um) by level, taps first
 FINE_SELECT = (3, 3, 4, 6)
 
@@ -32,7 +37,7 @@ def emit(text=""):
     lines.append(text)
 
 
-def mos(name, kind, drain, gate, source, width, fingers=1, length=0.13):
+def mos(name, kind, drain, gate, source, width, fingers=1, length=0.13, well="VDD"):
     """One sg13_lv device with the kit's junction geometry written out."""
     finger = width / fingers
     if fingers % 2:
@@ -45,7 +50,7 @@ def mos(name, kind, drain, gate, source, width, fingers=1, length=0.13):
         drain_area = finger * Z2 / 2 * fingers
         source_perimeter = 2 * (finger * (2 + max(fingers - 2, 0) / 2) + 2 * Z1 + max(fingers - 2, 0) / 2 * Z2)
         drain_perimeter = (finger + Z2) * fingers
-    bulk = "VSS" if kind == "nmos" else "VDD"
+    bulk = "VSS" if kind == "nmos" else well
     emit(f"x{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width:g}u l={length:g}u ng={fingers} "
          f"ad={drain_area:.4g}p as={source_area:.4g}p pd={drain_perimeter:.4g}u ps={source_perimeter:.4g}u")
 
@@ -56,7 +61,7 @@ def gate(name, a, b, on, off, width, pmos_width=None):
     if width:
         mos(f"n_{name}", "nmos", a, on, b, width, max(1, round(width / 10)))
     if pmos_width:
-        mos(f"p_{name}", "pmos", a, off, b, pmos_width, max(1, round(pmos_width / 10)))
+        mos(f"p_{name}", "pmos", a, off, b, pmos_width, max(1, round(pmos_width / 10)), well=SWITCH_WELL)
 
 
 def inverter(name, inp, out):
