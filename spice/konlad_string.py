@@ -124,7 +124,7 @@ def netlist():
     emit("* Word n puts n units above the array top, so 15 units serve words 0 to 15")
     for n in range(GAIN_WORDS - 1):
         low = coarse_node(SEGMENTS) if n == 0 else f"gain{n}"
-        emit(f"xgain{n + 1} {low} gain{n + 1} VSS rppd w=20u l=0.75u b=0")
+        emit(f"xgain_unit{n + 1} {low} gain{n + 1} VSS rppd w=20u l=0.75u b=0")
     emit()
 
     emit("* Gain selector")
@@ -133,7 +133,7 @@ def netlist():
     for n in range(GAIN_WORDS):
         node = coarse_node(SEGMENTS) if n == 0 else f"gain{n}"
         inverter(f"gain_sel{n}", f"GAIN_SEL{n}", f"gain_sel{n}_b")
-        mos(f"gain{n}", "pmos", node, f"gain_sel{n}_b", "VREFH", 320, 32)
+        mos(f"gain_switch{n}", "pmos", node, f"gain_sel{n}_b", "VREFH", 320, 32)
     emit()
 
     emit("* Column switches")
