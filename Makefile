@@ -54,6 +54,11 @@ trim: rtl
 	mv trim/words.new trim/words
 	cat trim/words
 
+# The project's own LU.b and wide-metal spacing measurement on the drawn string
+.PHONY: rules
+rules:
+	$(PYTHON_EXE) layout/rules.py $(BUILD)/layout/konlad_string.gds konlad_string
+
 test: test-rtl test-python signoff
 
 clean:

@@ -1,9 +1,13 @@
 Konlad preamp chain input noise, an estimate from .noise
 
 * ngspice has no periodic noise analysis, so this is the chain's small-signal noise with AZ open.
-* It leaves out the kT/C noise sampled when AZ opens and the noise of the string and sampler.
 * The output noise from 1 kHz to 1 GHz, well past the chain bandwidth, is divided by the gain at
 * 10 kHz, which gives the input noise in the chain's own noise bandwidth.
+* Output offset storage samples the chain's noise when AZ opens and meets it again while
+* converting, so input_noise_uv counts the open-chain noise power twice. That is exact for the
+* white part and pessimistic for flicker noise, which the stored sample partly cancels.
+* The kT/C noise that the AZ switches leave on the two top plates is printed beside it as
+* ktc_uv. The noise of the string and the sampler switches is left out.
 
 * supply, VCM tap and bias
 vsupply vdd 0 {vdd}
@@ -45,6 +49,15 @@ vclk clk 0 0
 xlatch vdd 0 stage3_p stage3_n vcm az clk comp konlad_latch
 ccomp comp 0 5f
 
+* top plates for kT/C
+* A second front end, parked and converting, has each top plate on a 1 V AC probe. At 10 kHz the
+* probe current gives the plate capacitance, so ktc_uv follows the frontend netlist and corner.
+vpark park 0 {vrefl + 0.2}
+xplates vdd 0 park park park park park 0 vdd plate_p plate_n konlad_frontend
+vplate_p plate_p park dc 0 ac 1
+vplate_n plate_n park dc 0 ac 1
+btemperature temperature 0 v=temper
+
 * interstage wire estimate
 cwire_1p stage1_p 0 6f
 cwire_1n stage1_n 0 6f
@@ -54,17 +67,29 @@ cwire_3p stage3_p 0 6f
 cwire_3n stage3_n 0 6f
 
 .control
+op
+let kelvin = v(temperature) + 273.15
+set kelvin = "$&kelvin"
+
 ac dec 20 1k 1g
 let chain = mag(v(stage3_p) - v(stage3_n))
 meas ac chain_gain find chain at=10k
 set gain = "$&chain_gain"
+
+* plate capacitance and kT/C
+let plate_p = mag(i(vplate_p)) / (2 * pi * frequency)
+let plate_n = mag(i(vplate_n)) / (2 * pi * frequency)
+meas ac c_plate_p find plate_p at=10k
+meas ac c_plate_n find plate_n at=10k
+let ktc = 1e6 * sqrt(1.380649e-23 * $kelvin * (1 / c_plate_p + 1 / c_plate_n))
+echo ktc_uv = $&ktc
 
 * One summary point lists every device. The figure is printed only if the first-stage
 * gain resistor shows thermal noise, because a silent poly resistor would flatter the result.
 noise v(stage3_p, stage3_n) vin_source dec 20 1k 1g 1000
 setplot noise2
 let resistor_noise = "onoise_total_n.xpreamp_1.xsense_p.nr1_body thermal noise"
-let input_noise = 1e6 * onoise_total / $gain
+let input_noise = 1e6 * sqrt(2) * onoise_total / $gain
 echo first-stage sense resistor at the output: $&resistor_noise V rms
 if resistor_noise > 1e-6
   echo input_noise_uv = $&input_noise
