@@ -181,10 +181,14 @@ echo $&value >> coarse_nodes.txt
 
 let iref = vecmax(reference)
 let rsw_max = vecmax(switch_max)
+let rsw_row0 = vecmax(switch_max[0,15])
+let rsw_row3 = vecmax(switch_max[48,63])
 let step_max = vecmax(abs(boundary))
 let rth_max = vecmax(thevenin)
 echo iref_ua = $&iref
 echo rsw_max_ohm = $&rsw_max
+echo rsw_row0_ohm = $&rsw_row0
+echo rsw_row3_ohm = $&rsw_row3
 echo boundary_step_lsb = $&step_max
 echo rth_max_kohm = $&rth_max
 echo offset_ladder_kohm = $&offset_ladder

@@ -17,10 +17,13 @@ Z1 = 0.34
 Z2 = 0.38
 
 # NMOS and PMOS width (um) of the column and row switches by row, sized at ss_cold.
-# Each PMOS leaks about 20 pA/um from its n-well into the string at ff_hot, and that current bows
-# the coarse nodes, so the PMOS is left out of row 0 and kept narrow where the NMOS does the work.
-COLUMN_SWITCH = {0: (10, 0), 1: (40, 10), 2: (30, 30), 3: (0, 10)}
-ROW_SWITCH = {0: (20, 0), 1: (80, 40), 2: (80, 80), 3: (0, 40)}
+# At 105 C every PMOS leaks from its n-well into the string in proportion to its width, and that
+# current bows the coarse nodes, while the NMOS junctions leak the other way. The PMOS is therefore
+# left out of rows 0 and 1 and kept narrow in row 2, where the NMOS does most of the work.
+# Wider column switches would cut the resistance further, but their junctions slow the coarse
+# string after each row step, so the row switches take the extra width instead.
+COLUMN_SWITCH = {0: (10, 0), 1: (80, 0), 2: (60, 15), 3: (0, 10)}
+ROW_SWITCH = {0: (20, 0), 1: (160, 0), 2: (160, 40), 3: (0, 20)}
 
 # The tap switches' n-wells sit on VREFH, the highest string voltage, not on VDD. At 105 C the
 # PMOS leaks from its well into the string in proportion to width and reverse bias, which bows
@@ -28,7 +31,13 @@ ROW_SWITCH = {0: (20, 0), 1: (80, 40), 2: (80, 80), 3: (0, 40)}
 SWITCH_WELL = "VREFH"
 
 # Fine selector TG width (um) by level, taps first
-FINE_SELECT = (3, 3, 4, 6)
+FINE_SELECT = (2, 2, 3, 4)
+
+# Fine-string unit, rhigh width and length (um)
+# The unit's length sets both the string's resistance and its own capacitance, and with them
+# the mid-tap settling; 14 um still keeps the segment boundary step under 0.1 LSB at ss_cold
+# with fast resistors.
+FINE_UNIT = (0.5, 14)
 
 lines = []
 
@@ -137,8 +146,8 @@ def netlist(wire_estimates=True):
     emit()
 
     emit("* Column switches")
-    emit("* Row 0 (0.2 to 0.4 V) is NMOS only and row 3 (0.8 to 1.0 V) PMOS only")
-    emit("* Rows 1 and 2 meet at 0.6 V, where 10 um of NMOS is 5.9 kohm and of PMOS 8.2 kohm at ss_cold")
+    emit("* Rows 0 and 1 (0.2 to 0.6 V) are NMOS only and row 3 (0.8 to 1.0 V) PMOS only")
+    emit("* Row 2 is weakest near 0.65 V, where neither device has much gate drive at ss_cold")
     for row in range(ROWS):
         width, pmos_width = COLUMN_SWITCH[row]
         for column in range(COLUMNS):
@@ -147,21 +156,21 @@ def netlist(wire_estimates=True):
             gate(f"col{row}_{column}_high", coarse_node(s + 1), f"row{row}_high", f"col{column}_t", f"col{column}_b", width, pmos_width)
     emit()
 
-    emit("* Row switches, column plus row switch under 2 kohm at 0.6 V and ss_cold")
+    emit("* Row switches, column plus row switch under 1.7 kohm at every tap at ss_cold")
     for row in range(ROWS):
         width, pmos_width = ROW_SWITCH[row]
         gate(f"row{row}_low", f"row{row}_low", "fine_low", f"row{row}_t", f"row{row}_b", width, pmos_width)
         gate(f"row{row}_high", f"row{row}_high", "fine_high", f"row{row}_t", f"row{row}_b", width, pmos_width)
     emit()
 
-    emit("* Fine string, 16 rhigh units of about 51 kohm (0.82 Mohm in total at tt)")
+    emit("* Fine string, 16 rhigh units of about 45 kohm (0.72 Mohm in total at tt)")
     for f in range(FINE_UNITS):
-        emit(f"xfine{f} {fine_tap(f)} {fine_tap(f + 1)} VSS rhigh w=0.5u l=16u b=0")
+        emit(f"xfine{f} {fine_tap(f)} {fine_tap(f + 1)} VSS rhigh w={FINE_UNIT[0]:g}u l={FINE_UNIT[1]:g}u b=0")
     emit()
 
     emit("* Fine selector, binary TG tree with FINE0 next to the taps")
     emit("* Junctions on the taps and the selector nodes dominate the settling, so the tree is narrow at the")
-    emit("* taps and widens towards VDAC, about 50 kohm over four levels at 0.6 V and ss_cold")
+    emit("* taps and widens towards VDAC, about 80 kohm over four levels at 0.6 V and ss_cold")
     level = [fine_tap(f) for f in range(FINE_UNITS)]
     for bit in range(4):
         nxt = ["VDAC"] if len(level) == 2 else [f"select{bit + 1}_{i}" for i in range(len(level) // 2)]
