@@ -7,7 +7,7 @@ RTL_BUILD := $(BUILD)/rtl
 
 RTL_BENCHES := konlad_sar_tb konlad_sar_reset_tb
 
-.PHONY: all rtl test-rtl test-python signoff trim test clean
+.PHONY: all rtl test-rtl test-python signoff trim crossings test clean
 
 all: rtl
 
@@ -26,18 +26,36 @@ $(RTL_BUILD)/%_tb.vvp: rtl/konlad_sar.sv tests/rtl/%_tb.sv | $(RTL_BUILD)
 $(RTL_BUILD):
 	mkdir -p $@
 
+# Drawn string core
+PYTHON_EXE ?= python3
+LAYOUT_BUILD := $(BUILD)/layout
+
+.PHONY: layout
+layout: $(LAYOUT_BUILD)/konlad_string.gds
+
+$(LAYOUT_BUILD)/konlad_string.gds: layout/konlad_string.py spice/konlad_string.py
+	$(PYTHON_EXE) layout/konlad_string.py
+
+# Magic's extraction, reduced for simulation: fingers joined, couplings off the DAC path grounded
+.PHONY: extract
+extract: $(BUILD)/extracted/konlad_string.reduced.spice
+
+$(BUILD)/extracted/konlad_string.reduced.spice: $(LAYOUT_BUILD)/konlad_string.gds layout/reduce_extraction.py
+	signoff extract layout/extract.toml konlad_string
+	$(PYTHON) layout/reduce_extraction.py $(BUILD)/extracted/konlad_string.spice $@
+
 # Icarus testbenches and trim cases
 test-rtl: rtl $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)
 	$(PYTHON) tests/rtl/run.py $(RTL_BUILD)
 
 # Bench measurements and the whole-converter bench scripts
 test-python: rtl
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py' -v
 
 # Every configuration in signoff/, whole; only SIGNOFF PASS is signed off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl
+signoff: rtl extract
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -56,10 +74,22 @@ trim: rtl
 
 # The project's own LU.b and wide-metal spacing measurement on the drawn string
 .PHONY: rules
-rules:
+rules: layout
 	$(PYTHON_EXE) layout/rules.py $(BUILD)/layout/konlad_string.gds konlad_string
 
-test: test-rtl test-python signoff
+# Each block's shortest benches at the crossings of the corners, outside CI
+# signoff leaves its table of rows in build/crossings/spec/table.md, and the log keeps every figure.
+CROSSINGS := ss_cold_fast_rc,ff_hot_low_vdd_slow_rc,ss_hot_fast_rc
+CROSSING_BENCHES := string_dc settling startup cmfb comparator
+
+crossings: rtl
+	mkdir -p $(BUILD)
+	signoff sim crossings/konlad_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    -j $$(nproc) --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1; \
+	    status=$$?; cat $(BUILD)/crossings.log; exit $$status
+	cat $(BUILD)/crossings/spec/table.md
+
+test: test-rtl test-python rules signoff
 
 clean:
 	rm -rf $(RTL_BUILD)

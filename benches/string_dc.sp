@@ -47,8 +47,8 @@ vrow1 row1 0 PWL(0 0 16u 0 16.0001u {vdd} 32u {vdd} 32.0001u 0)
 vrow2 row2 0 PWL(0 0 32u 0 32.0001u {vdd} 48u {vdd} 48.0001u 0)
 vrow3 row3 0 PWL(0 0 48u 0 48.0001u {vdd})
 
-* Fine tap 8, where the Thevenin resistance peaks
-vfine3 fine3 0 {vdd}
+* Fine tap 8, where the Thevenin resistance peaks, then tap 0 of segment 63 from 64 to 65 us
+vfine3 fine3 0 PWL(0 {vdd} 64u {vdd} 64.0001u 0)
 vfine2 fine2 0 0
 vfine1 fine1 0 0
 vfine0 fine0 0 0
@@ -111,20 +111,24 @@ let boundary = vector(63)
 let fine_total = 0
 let coarse_unit = 0
 let fine_units = 0
-let offset_ladder = 0
 let lsb = 781.25e-6
 let s = 0
 
-* Fine-string, coarse-unit and offset-ladder resistance from the operating point at segment 0
-op
-let fine_total = (v(xstring.fine_high) - v(xstring.fine_low)) / abs(@n.xstring.xfine0.nr1[ibody])
-let coarse_unit = (v(xstring.coarse33) - v(xstring.coarse32)) / abs(@n.xstring.xcoarse32.nr1[ibody])
-let fine_units = fine_total / coarse_unit
-let offset_ladder = (v(xstring.coarse1) - v(vrefl)) / abs(@n.xstring.xoffset0.nr1[ibody]) / 1000
-
 * Levels 0.55 us into each segment, the probe response at 0.85 us
-tran 50n 64u
+tran 50n 65u
 linearize
+
+* Coarse unit from an unselected segment and the reference current, while segment 0 is selected
+* The extracted netlist renumbers its devices, so every current here comes from node voltages.
+let reference_0 = (v(refh_source)[11] - v(vrefh)[11]) / 10
+let coarse_unit = (v(xstring.coarse33)[11] - v(xstring.coarse32)[11]) / reference_0
+
+* Fine string from the Thevenin resistance at taps 8 and 0 of segment 63, which differ by R_f / 4
+* less a quarter of the end switches, under 1 % of R_f
+let tap_8 = (v(plate)[1277] - v(plate)[1271]) / 10n
+let tap_0 = (v(plate)[1297] - v(plate)[1291]) / 10n
+let fine_total = 4 * (tap_8 - tap_0)
+let fine_units = fine_total / coarse_unit
 repeat 64
   let settled = 20 * s + 11
   let probed = 20 * s + 17
@@ -191,7 +195,6 @@ echo rsw_row0_ohm = $&rsw_row0
 echo rsw_row3_ohm = $&rsw_row3
 echo boundary_step_lsb = $&step_max
 echo rth_max_kohm = $&rth_max
-echo offset_ladder_kohm = $&offset_ladder
 echo fine_units = $&fine_units
 .endc
 

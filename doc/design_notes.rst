@@ -25,23 +25,59 @@ named ``fine1`` to ``fine3`` and ngspice folds the case of node names, so three 
 shorted to the ports ``FINE1`` to ``FINE3``. The taps are now ``fine_tap1`` and so on,
 and the generated netlist was checked for any other internal net that matches a port.
 
-PMOS junction leakage bows the string at ff_hot
------------------------------------------------
+PMOS leakage bows the string at ff_hot
+--------------------------------------
 
-At 105 C the kit's PMOS drains leak about 20 pA/um from the n-well. Spread over the
-column and row switches, this bent the coarse nodes by 0.76 LSB at ff_hot. The switches
-are now split by where they sit: row 0 (near VREFL) uses NMOS only, row 3 (near VREFH)
-PMOS only, and row 1 mostly NMOS. The bow dropped to 0.43 LSB. What remains comes from
-the PMOS of the fine selector and the mid-rail row switches.
+At 105 C the tap switches' PMOS leak from their n-wells into the string. Spread over the
+column and row switches, this bent the coarse nodes by 0.76 LSB at ff_hot. Splitting the
+switches by row (row 0 NMOS only, row 3 PMOS only) brought it to 0.43 LSB.
+
+We first took this for drain junction leakage, but a string DC run at ff_hot with the PMOS
+drain and source areas set near zero gave the same bow. The current scales with the PMOS
+width and with the well's reverse bias, which points at the kit's gate-edge junction term.
+The tap switches' wells now sit on VREFH instead of VDD, rows 0 and 1 are NMOS only and row 2
+has a 15 um PMOS beside a 60 um NMOS, whose junctions leak the other way. The bow at ff_hot is
+now 0.096 LSB (string_dc, schematic), and the worst coarse-path resistance at ss_cold went
+from 1710 to 1646 Ohm because the lower well voltage also weakens the body effect.
+
+Wide column switches slowed the coarse string
+---------------------------------------------
+
+Widening the row 2 column switches from 60 to 100 um of NMOS cut the worst coarse-path
+resistance at ss_cold from 1646 to 1449 Ohm, but the settling time at ss_cold rose from 579
+to 607 ns. Each row step shares the row bus charge with the coarse nodes, and their junction
+capacitance, spread along the 27 kOhm string, sets how fast they recover. The column
+switches stay at 60 um and the row switches, two per row, carry the extra width.
+
+Two devices named xgain1
+------------------------
+
+The generator gave the gain-ladder resistors and the gain-selector PMOS the same instance
+names, xgain1 to xgain15. ngspice accepted the netlist without a word. The ladder units are
+now xgain_unit1 to xgain_unit15 and the switches xgain_switch0 to xgain_switch15, and a
+string DC run gave the same levels as before, so no node had been merged.
 
 Fine selector loaded the DAC
 ----------------------------
 
 With 10 um transmission gates at every level of the fine selector, about 0.8 pF hung on
 the fine taps and 0.3 pF on the VDAC path. The DAC time constant was 138 ns at tt and a
-row step took 1192 ns to settle. The selector is tapered to 3, 3, 4 and 6 um from the
-taps to VDAC, and the fine string was cut from 0.90 to 0.82 MOhm. A row step onto a mid
-tap now settles in 641 ns at ss_cold.
+row step took 1192 ns to settle. The selector was tapered to 3, 3, 4 and 6 um from the
+taps to VDAC, and the fine string was cut from 0.90 to 0.82 MOhm.
+
+Settling bench loaded with a stand-in
+-------------------------------------
+
+The settling bench loaded the top plates with 10 fF and one small AZ switch, which stood for
+an earlier 4/0.3 um preamp pair. With the real konlad_comparator after an auto-zero phase,
+the two steps that land near mid-scale took 717 and 709 ns at ss_cold, over the 700 ns limit,
+where the stand-in had shown 641 ns. The bench now loads the string with the real comparator
+and starts from zero with ramped supplies, so its operating point no longer comes from
+ngspice's transient fallback. The fine-string unit went from 16 to 14 um of rhigh (0.72 MOhm
+in all) and the fine selector from 3, 3, 4 and 6 um to 2, 2, 3 and 4 um. The unit's length
+sets both its resistance and its own capacitance, so the worst step now settles in 579 ns at
+ss_cold on the schematic. A 12 um unit settled in 525 ns but moved the segment boundary step
+to 0.0999 LSB at the slow-cold crossing with fast resistors, too close to its 0.1 LSB limit.
 
 CMFB phase margin with AZ low
 -----------------------------
@@ -112,3 +148,19 @@ absolute path to the compiled logic pointed at a folder that does not exist, and
 only warned about it. Each run folder now gets its own copy of the compiled logic, named in
 lower case and given by a relative path. The bench script treats the warnings for a
 missing logic file and mismatched port counts as failures.
+
+Extracted string ran several times slower
+-----------------------------------------
+
+Magic writes each gate finger as a device of its own and keeps 5553 coupling capacitors, so
+the first extracted string had 1402 MOS devices where the schematic has 420. The settling
+bench took 249 s of CPU at tt against 66 s on the schematic, and a string DC run took over
+seven minutes against about one, which would have put the whole-converter benches far past
+the CI budget. The fingers of each device are now joined back into one multi-finger device of
+the kit, and coupling capacitors off the DAC's signal path (VDAC, fine taps, selector nodes,
+fine-string ends and row buses) are moved to ground on both nets. That keeps every farad and
+errs slow: the worst step at ss_cold settles in 620 ns with the reduced netlist against 605 ns
+with every coupling kept, and the runs cost what the schematic did. Note that a finger written
+alone has about 15 % more capacitance in the kit's model than the same finger inside a
+multi-finger device (AC run of one 40 um PMOS both ways), so the joined form is also the
+closer one.
