@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-converter transistor runs: conversion decks, code readout, trim, DC error and supply current."""
+"""Whole-converter transistor runs: conversion decks, code readout, trim, DC error, over-range and supply current."""
 import argparse
 import concurrent.futures
 import os
@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 650e3
 CYCLES = 13
 DC_CODES = (3, 130, 255, 256, 511, 512, 768, 1020)
+RAIL_CODES = (0, 1023)
 TRIM_TARGETS = {"low": 64, "high": 960}
 SWEEP_STEPS = 9  # quarter-LSB steps, 1 LSB either side of the located transition
 WORDS_FILE = ROOT / "trim" / "words"
@@ -184,6 +185,15 @@ def error_lsb(found, expected):
     return max(abs(code - ideal) for code, ideal in zip(found, expected))
 
 
+def saturation_misses(found, expected):
+    """Rail conversions that do not give the end code of their rail."""
+    if not expected or len(found) != len(expected):
+        raise BenchError(f"{len(found)} codes for {len(expected)} rail inputs")
+    if any(code not in RAIL_CODES for code in expected):
+        raise BenchError(f"expected rail codes {expected} are not all 0 or 1023")
+    return sum(code != ideal for code, ideal in zip(found, expected))
+
+
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error"
                       r"|unable to open input file|mismatched xspice/co-simulator", re.I | re.M)
 
@@ -342,6 +352,30 @@ def command_supply(corner, arguments):
     return 0
 
 
+def command_overrange(corner, arguments):
+    # Each rail is followed by an input at the far end of the span, so that the next
+    # conversion also takes the largest sampling kick.
+    words = read_words(arguments.words)
+    runs = {"overrange_low": ((0.0, RAIL_CODES[0]), (corner.level(1020), 1020)),
+            "overrange_high": ((corner.vdd, RAIL_CODES[1]), (corner.level(3), 3))}
+    jobs = [(name, [level for level, _ in pair], words) for name, pair in runs.items()]
+    results = run_many(corner, jobs, arguments.jobs)
+    rails, rail_codes, after, after_codes = [], [], [], []
+    for name, ((rail_level, rail_code), (level, code)) in runs.items():
+        found = results[name]
+        if len(found) != 2:
+            raise BenchError(f"{name}: {len(found)} codes for 2 conversions")
+        print(f"input at {rail_level:.4g} V: {found[0]}")
+        print(f"input at code {code} after it: {found[1]}")
+        rails.append(found[0])
+        rail_codes.append(rail_code)
+        after.append(found[1])
+        after_codes.append(code)
+    print(f"saturation_misses = {saturation_misses(rails, rail_codes)}")
+    print(f"recovery_lsb = {error_lsb(after, after_codes)}")
+    return 0
+
+
 def command_words(arguments):
     """trim/words text from the log of a trim bench run."""
     try:
@@ -363,7 +397,7 @@ def command_words(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("command", choices=("trim", "convert", "supply", "words"))
+    parser.add_argument("command", choices=("trim", "convert", "supply", "overrange", "words"))
     parser.add_argument("log", nargs="?", help="trim bench log, for the words command")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--words", default=str(WORDS_FILE))
@@ -374,7 +408,8 @@ def main(argv=None):
         if arguments.command == "words":
             return command_words(arguments)
         corner = Corner(os.environ)
-        command = {"trim": command_trim, "convert": command_convert, "supply": command_supply}[arguments.command]
+        command = {"trim": command_trim, "convert": command_convert, "supply": command_supply,
+                   "overrange": command_overrange}[arguments.command]
         return command(corner, arguments)
     except BenchError as error:
         print(f"{arguments.command}: {error}", file=sys.stderr)

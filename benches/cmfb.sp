@@ -14,6 +14,9 @@ xcin top_p dac cap_cmim w=31.6u l=31.6u
 xcr top_n dac cap_cmim w=31.6u l=31.6u
 ctop_p top_p 0 12f
 ctop_n top_n 0 12f
+* AZ switch bootstrap, as in konlad_frontend
+xboot_p boot_p dac cap_cmim w=3.6u l=3.6u
+xboot_n boot_n dac cap_cmim w=3.6u l=3.6u
 
 * While AZ is low every plate floats on the charge stored at auto-zero, which leakage alone
 * cannot set at DC. The inductors hold the plates at VCM for the operating point and are
@@ -39,9 +42,9 @@ iinject_2 0 cmfb_in_2 dc 0 ac 0
 vinject_3 cmfb_in_3 cmfb_out_3 dc 0 ac 0
 iinject_3 0 cmfb_in_3 dc 0 ac 0
 
-xpreamp_1 vdd 0 top_n top_p stage1_p stage1_n vcm az bias_n1 bias_c1 cmfb_out_1 cmfb_in_1 konlad_preamp
-xpreamp_2 vdd 0 stage1_p stage1_n stage2_p stage2_n vcm az bias_n2 bias_c2 cmfb_out_2 cmfb_in_2 konlad_preamp
-xpreamp_3 vdd 0 stage2_p stage2_n stage3_p stage3_n vcm az bias_n3 bias_c3 cmfb_out_3 cmfb_in_3 konlad_preamp
+xpreamp_1 vdd 0 top_n top_p stage1_p stage1_n vcm az bias_n1 bias_c1 cmfb_out_1 cmfb_in_1 boot_n boot_p konlad_preamp
+xpreamp_2 vdd 0 stage1_p stage1_n stage2_p stage2_n vcm az bias_n2 bias_c2 cmfb_out_2 cmfb_in_2 mid2_p mid2_n konlad_preamp
+xpreamp_3 vdd 0 stage2_p stage2_n stage3_p stage3_n vcm az bias_n3 bias_c3 cmfb_out_3 cmfb_in_3 mid3_p mid3_n konlad_preamp
 
 * latch load, reset as during settling
 vclk clk 0 0

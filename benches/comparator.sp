@@ -2,6 +2,14 @@ Konlad comparator: +/-390 uV decisions, each after an opposite full-scale decisi
 
 .include spice/konlad_comparator.sp
 
+* DAC source stand-ins, at least as slow as the string at ss_cold
+* The coarse-node path is the row and column switches (string_dc rsw_max_ohm, 1.7 kOhm) in
+* series with the fine selector (about 50 kOhm). The mid-tap path is string_dc rth_max_kohm
+* (376 kOhm), loaded so that with this comparator its time constant is at least the 90 ns
+* that the settling bench shows with the real comparator. dac_tau_ns prints that time constant.
+.param r_coarse=52k c_coarse=150f
+.param r_mid=380k c_mid=160f
+
 * clock and control timing
 .param period={1/650k} half={period/2} edge=100p
 .param logic_delay=1n dac_delay=10n
@@ -23,9 +31,16 @@ Konlad comparator: +/-390 uV decisions, each after an opposite full-scale decisi
 .param small=40u
 .param small_low={trip - small/(1 + c_ratio)} small_high={trip + small/(1 + c_ratio)}
 
-* DAC step, 0.4 V in the first run and 16 LSB in the second
-.param dac_step=0.4
-.param od_high={dac_low + dac_step} od_low={dac_high - dac_step}
+* Opposite decisions
+* A full-scale opposite decision means the MSB trial of a full-scale input, with VIN at one
+* reference and VDAC at mid-scale, which puts 0.4 V across the comparator. The SAR never asks
+* more of an in-range input. The first run takes it through the coarse-node source and the
+* second run takes 16 LSB through the mid-tap source. The 0.8 V case and VIN at a rail are
+* over-range and are run outside CI by changing vin_level, step_up and step_down.
+.param mid_tap=0
+.param dac_step={mid_tap ? 12.5m : 0.4}
+.param step_up={dac_step} step_down={dac_step}
+.param od_high={dac_low + step_up} od_low={dac_high - step_down}
 .param dac_previous={vin_level - 0.4}
 
 * supply, references and bias
@@ -64,8 +79,8 @@ vdac_source dac_drive 0 pwl(0 {dac_previous} {t1} {dac_previous} {t1 + 1n} {smal
 + {t6} {od_high} {t6 + 1n} {dac_low} {t8} {dac_low} {t8 + 1n} {od_low}
 + {t9} {od_low} {t9 + 1n} {dac_high} {t11} {dac_high} {t11 + 1n} {od_high}
 + {t12} {od_high} {t12 + 1n} {dac_low})
-rdac dac_drive vdac 10k
-cdac vdac 0 150f
+rdac dac_drive vdac {mid_tap ? r_mid : r_coarse}
+cdac vdac 0 {mid_tap ? c_mid : c_coarse}
 
 * control lines as the logic drives them, each through a bridge-like 1 kOhm
 vclk_source clk_drive 0 pulse(0 {vdd} {half} {edge} {edge} {half - edge} {period})
@@ -87,7 +102,7 @@ acomp [comp] [comp_digital] comp_bridge
 .model comp_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(comp) v(va) v(va_drive) v(vcm) v(xcomparator.top_p) v(xcomparator.top_n)
+.save v(vdd) v(comp) v(va) v(va_drive) v(vcm) v(vdac) v(dac_drive) v(xcomparator.top_p) v(xcomparator.top_n)
 + v(xcomparator.stage3_p) v(xcomparator.stage3_n)
 
 .control
@@ -101,6 +116,8 @@ let t_small_high = latch[3]
 let t_small_low = latch[4]
 let t_high = latch[7]
 let t_low = latch[10]
+let t_after = latch[13]
+let t_step = 9*period + 10n
 
 * coarse-node source and 0.4 V steps, then the mid-tap source and 16 LSB steps
 tran 5n $&t_stop
@@ -147,10 +164,14 @@ set error_coarse = "$&error"
 set decision_gain = "$&decision_gain"
 set small_gain = "$&small_gain"
 
+* held sample moved by the overdrive pair, between two instants at the same DAC level
+meas tran top_after find top at=$&t_after
+let held_shift = abs(top_after - top_high)
+set held_shift = "$&held_shift"
+
 * mid-tap source
-alterparam dac_step = 12.5m
+alterparam mid_tap = 1
 reset
-alter rdac = 400k
 tran 5n $&t_stop
 let latch_in = v(xcomparator.stage3_p) - v(xcomparator.stage3_n)
 let top = v(xcomparator.top_n) - v(xcomparator.top_p)
@@ -174,6 +195,14 @@ meas tran top_small_high find top at=$&t_small_high
 meas tran top_small_low find top at=$&t_small_low
 let small_gain_mid = (latch_small_high - latch_small_low)/(top_small_high - top_small_low)
 
+* DAC time constant of the mid-tap source with this load, from the 16 LSB step at t_step
+let t_before = t_step - 5n
+let t_settled = t_step + 700n
+meas tran dac_from find v(dac_drive) at=$&t_before
+meas tran dac_to find v(dac_drive) at=$&t_settled
+let dac_edge = dac_from + (1 - 1/exp(1))*(dac_to - dac_from)
+meas tran dac_cross when v(vdac)=$&dac_edge rise=1 from=$&t_step
+
 * figures
 let wrong_decisions = wrong
 let chain_gain = ($small_gain + small_gain_mid - abs($small_gain - small_gain_mid))/2
@@ -181,7 +210,9 @@ let residual_uv = 1e6*error/$decision_gain
 let decision_gain = $decision_gain
 let top_residual_uv = 1e6*$top_residual_uv
 let va_residual_uv = 1e6*$va_residual_uv
-print wrong_decisions residual_uv chain_gain decision_gain top_residual_uv va_residual_uv
+let held_shift_uv = 1e6*$held_shift
+let dac_tau_ns = 1e9*(dac_cross - t_step)
+print wrong_decisions residual_uv chain_gain decision_gain top_residual_uv va_residual_uv held_shift_uv dac_tau_ns
 .endc
 
 .end

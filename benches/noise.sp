@@ -23,6 +23,9 @@ vdac_source dac_drive 0 {vrefl + 0.4}
 rdac dac_drive dac 10k noisy=0
 xcin top_p vin cap_cmim w=31.6u l=31.6u
 xcr top_n dac cap_cmim w=31.6u l=31.6u
+* AZ switch bootstrap plates, as in the frontend
+xboot_p boot_p vin cap_cmim w=3.6u l=3.6u
+xboot_n boot_n dac cap_cmim w=3.6u l=3.6u
 ctop_p top_p 0 12f
 ctop_n top_n 0 12f
 
@@ -40,9 +43,9 @@ lhold_3n stage3_n vcm 1g
 * AZ open
 raz az 0 1k
 
-xpreamp_1 vdd 0 top_n top_p stage1_p stage1_n vcm az bias_n1 bias_c1 cmfb_1 cmfb_1 konlad_preamp
-xpreamp_2 vdd 0 stage1_p stage1_n stage2_p stage2_n vcm az bias_n2 bias_c2 cmfb_2 cmfb_2 konlad_preamp
-xpreamp_3 vdd 0 stage2_p stage2_n stage3_p stage3_n vcm az bias_n3 bias_c3 cmfb_3 cmfb_3 konlad_preamp
+xpreamp_1 vdd 0 top_n top_p stage1_p stage1_n vcm az bias_n1 bias_c1 cmfb_1 cmfb_1 boot_n boot_p konlad_preamp
+xpreamp_2 vdd 0 stage1_p stage1_n stage2_p stage2_n vcm az bias_n2 bias_c2 cmfb_2 cmfb_2 mid2_p mid2_n konlad_preamp
+xpreamp_3 vdd 0 stage2_p stage2_n stage3_p stage3_n vcm az bias_n3 bias_c3 cmfb_3 cmfb_3 mid3_p mid3_n konlad_preamp
 
 * latch load, reset
 vclk clk 0 0
@@ -53,7 +56,7 @@ ccomp comp 0 5f
 * A second front end, parked and converting, has each top plate on a 1 V AC probe. At 10 kHz the
 * probe current gives the plate capacitance, so ktc_uv follows the frontend netlist and corner.
 vpark park 0 {vrefl + 0.2}
-xplates vdd 0 park park park park park 0 vdd plate_p plate_n konlad_frontend
+xplates vdd 0 park park park park park 0 vdd plate_p plate_n park park konlad_frontend
 vplate_p plate_p park dc 0 ac 1
 vplate_n plate_n park dc 0 ac 1
 btemperature temperature 0 v=temper

@@ -21,10 +21,13 @@ xcin top_p dac cap_cmim w=31.6u l=31.6u
 xcr top_n dac cap_cmim w=31.6u l=31.6u
 ctop_p top_p 0 12f
 ctop_n top_n 0 12f
+* AZ switch bootstrap, as in konlad_frontend
+xboot_p boot_p dac cap_cmim w=3.6u l=3.6u
+xboot_n boot_n dac cap_cmim w=3.6u l=3.6u
 
-xpreamp_1 vdd 0 top_n top_p stage1_p stage1_n vcm az bias_n1 bias_c1 cmfb_1 cmfb_1 konlad_preamp
-xpreamp_2 vdd 0 stage1_p stage1_n stage2_p stage2_n vcm az bias_n2 bias_c2 cmfb_2 cmfb_2 konlad_preamp
-xpreamp_3 vdd 0 stage2_p stage2_n stage3_p stage3_n vcm az bias_n3 bias_c3 cmfb_3 cmfb_3 konlad_preamp
+xpreamp_1 vdd 0 top_n top_p stage1_p stage1_n vcm az bias_n1 bias_c1 cmfb_1 cmfb_1 boot_n boot_p konlad_preamp
+xpreamp_2 vdd 0 stage1_p stage1_n stage2_p stage2_n vcm az bias_n2 bias_c2 cmfb_2 cmfb_2 mid2_p mid2_n konlad_preamp
+xpreamp_3 vdd 0 stage2_p stage2_n stage3_p stage3_n vcm az bias_n3 bias_c3 cmfb_3 cmfb_3 mid3_p mid3_n konlad_preamp
 
 * latch load, reset
 vclk clk 0 0

@@ -195,6 +195,8 @@ echo rsw_row0_ohm = $&rsw_row0
 echo rsw_row3_ohm = $&rsw_row3
 echo boundary_step_lsb = $&step_max
 echo rth_max_kohm = $&rth_max
+let rth_tap0 = tap_0 / 1000
+echo rth_tap0_kohm = $&rth_tap0
 echo fine_units = $&fine_units
 .endc
 

@@ -109,11 +109,34 @@ AZ switch leakage after a full-scale decision
 ---------------------------------------------
 
 At ff_hot the comparator bench made a wrong decision on the +390 uV test that follows a
-decision which drives the top plate near VSS. There the first preamp's 0.3/0.13 NMOS AZ
-switch has no gate drive left, and at 105 C it leaks about 0.5 nA from VCM, which walks
-the stored offset by about 0.5 mV. Each AZ switch is now two 0.6/0.13 devices in series,
-which keeps the on-resistance and turns the outer device hard off. Wrong decisions at
-ff_hot dropped from 14 to 4 of 20 mismatch samples. The rest is still open.
+decision which drives the top plate near VSS. There the first preamp's NMOS AZ switch has no
+gate drive left, and at 105 C it leaks from VCM into the plate. Stacking each switch as two
+0.6/0.13 um devices cut the failing samples from 14 to 4 of 20, but the stack still drew
+221 pA into a plate 20 mV above VSS, and the input pair's gate leakage added about 180 pA
+(az_leakage bench at ff_hot). That moved the held sample by up to 0.4 mV a clock period.
+
+Longer channels leak more per unit of on-conductance in this kit, because the short NMOS has
+the highest threshold, and a weaker switch gains only a factor of two inside the auto-zero
+budget. The middle node of each first-stage AZ switch is now driven through 20 fF from the
+bottom plate under its top plate, so it follows the plate and the outer device sees only a
+few mV. The held sample now moves by at most 0.2 mV at ff_hot, with no wrong decision in 20
+samples at any corner (comparator bench, schematic), and the auto-zero time constant at
+ss_cold is 44 ns.
+
+Output clamps cut the gain at ff_hot
+------------------------------------
+
+With the bootstrapped AZ switch, one ff_hot mismatch sample showed a chain gain of 249. Its
+third stage stored about 0.2 V of output offset, where the 0.5/0.5 um swing clamps already
+conduct, and that stage's gain fell from about 8 to 4. The clamps are now 0.5/0.13 um, which
+stay off there, and the chain gain at ff_hot is 434 to 546 over 20 samples.
+
+Time step too small with VIN at 0 V
+-----------------------------------
+
+A comparator run with VIN held at exactly 0 V stopped at a latch edge with a time step too
+small, because VIN had no capacitance except the sampler's junctions. konlad_frontend now
+carries a 10 fF wire estimate on VIN, like its other nets, and every rail run completes.
 
 Latch decisions flipped with loose tolerances
 ---------------------------------------------

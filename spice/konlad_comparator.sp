@@ -2,13 +2,17 @@
 
 .subckt konlad_comparator VDD VSS VIN VDAC VREFL VA VB VCM IBIAS SAMPLE CONV AZ CLK COMP
 
-xfrontend VDD VSS VIN VDAC VREFL VA VB SAMPLE CONV top_p top_n konlad_frontend
+xfrontend VDD VSS VIN VDAC VREFL VA VB SAMPLE CONV top_p top_n boot_p boot_n konlad_frontend
 
 * The first preamp takes TOPN on its positive input: VIN above VDAC pulls TOPP below TOPN,
-* and that must come out as COMP = 1.
-xpreamp_1 VDD VSS top_n top_p stage1_p stage1_n VCM AZ bias_n1 bias_c1 cmfb_1 cmfb_1 konlad_preamp
-xpreamp_2 VDD VSS stage1_p stage1_n stage2_p stage2_n VCM AZ bias_n2 bias_c2 cmfb_2 cmfb_2 konlad_preamp
-xpreamp_3 VDD VSS stage2_p stage2_n stage3_p stage3_n VCM AZ bias_n3 bias_c3 cmfb_3 cmfb_3 konlad_preamp
+* and that must come out as COMP = 1. Its AZ switch middle nodes follow the plates under
+* TOPN and TOPP.
+xpreamp_1 VDD VSS top_n top_p stage1_p stage1_n VCM AZ bias_n1 bias_c1 cmfb_1 cmfb_1 boot_n boot_p
++ konlad_preamp
+xpreamp_2 VDD VSS stage1_p stage1_n stage2_p stage2_n VCM AZ bias_n2 bias_c2 cmfb_2 cmfb_2 mid2_p mid2_n
++ konlad_preamp
+xpreamp_3 VDD VSS stage2_p stage2_n stage3_p stage3_n VCM AZ bias_n3 bias_c3 cmfb_3 cmfb_3 mid3_p mid3_n
++ konlad_preamp
 
 xlatch VDD VSS stage3_p stage3_n VCM AZ CLK COMP konlad_latch
 

@@ -1,6 +1,6 @@
 * konlad_frontend: bottom-plate sampler and charge-redistribution input
 
-.subckt konlad_frontend VDD VSS VIN VDAC VREFL VA VB SAMPLE CONV TOPP TOPN
+.subckt konlad_frontend VDD VSS VIN VDAC VREFL VA VB SAMPLE CONV TOPP TOPN BOOTP BOOTN
 
 * local drivers
 * SAMPLE_B and CONV_B come first so that every bridge output sees one inverter gate.
@@ -45,6 +45,12 @@ xcg TOPP bottom_gain cap_cmim w=2.2u l=2.2u
 xcr_main TOPN bottom_ref cap_cmim w=31.6u l=31.6u
 xcr_trim TOPN bottom_ref cap_cmim w=2.2u l=2.2u
 
+* AZ switch bootstrap, to the middle nodes of the first preamp's input AZ switches
+* 20 fF against about 0.5 fF on the middle node moves it slightly more than the top plate
+* moves, so the outer device is left with a few mV across it.
+xboot_p BOOTP bottom_in cap_cmim w=3.6u l=3.6u
+xboot_n BOOTN bottom_ref cap_cmim w=3.6u l=3.6u
+
 * plate and wire parasitics
 * Metal5 plates to substrate, estimate 0.01 fF/um2 over 1000 um2
 cbottom_in bottom_in VSS 10f
@@ -52,5 +58,9 @@ cbottom_ref bottom_ref VSS 10f
 * wire estimate, top plate to first preamp, 120 um at 0.1 fF/um
 ctop_p TOPP VSS 12f
 ctop_n TOPN VSS 12f
+* wire estimate, VIN pin to the sampler, 100 um at 0.1 fF/um
+* Without it VIN has only the sampler's junctions, and with VIN held at exactly 0 V the
+* transient stopped with a time step too small at a latch edge.
+cvin VIN VSS 10f
 
 .ends konlad_frontend

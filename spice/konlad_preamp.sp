@@ -1,6 +1,6 @@
 * konlad_preamp: auto-zeroed preamplifier with output offset storage
 
-.subckt konlad_preamp VDD VSS INP INN OUTP OUTN VCM AZ IBN IBC CMO CMI
+.subckt konlad_preamp VDD VSS INP INN OUTP OUTN VCM AZ IBN IBC CMO CMI AZMIDP AZMIDN
 
 * local AZ driver
 xaz_inv_n az_b AZ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -9,15 +9,15 @@ xaz_buf_n az_d az_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 xaz_buf_p az_d az_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * input AZ switches
-* NMOS only, since VCM is 0.4 V. Each switch is two devices in series because a single
-* open switch whose plate sits near VSS after a full-scale decision leaks about 0.5 nA
-* at ff_hot, which walks the stored offset by 0.5 mV a cycle. The stack's middle node
-* rises and turns the outer device hard off. Width 0.6 um keeps the series resistance
-* of one 0.3 um device for the 100 ns AZ time constant at ss_cold.
-xaz_p_outer INP az_d az_mid_p VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xaz_p_inner az_mid_p az_d VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xaz_n_outer INN az_d az_mid_n VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xaz_n_inner az_mid_n az_d VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* NMOS only, since VCM is 0.4 V. Each switch is two devices in series, and the middle node is
+* a port. In the first preamp konlad_frontend drives it through a small capacitor from the
+* plate under the input, so that while AZ is low the middle node moves with the input node and
+* the outer device sees almost no voltage. Without that, an input near VSS (the MSB trial of a
+* full-scale input) draws about 0.2 nA from VCM at ff_hot and walks the stored offset.
+xaz_p_outer INP az_d AZMIDP VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xaz_p_inner AZMIDP az_d VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xaz_n_outer INN az_d AZMIDN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xaz_n_inner AZMIDN az_d VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * bias diodes, fed by the currents that konlad_bias sinks
 * tail 4:1 of IBN, each CMFB tail 2:1 of IBC
@@ -51,9 +51,12 @@ xdamp_n amp_n VSS cap_cmim w=3.5u l=3.5u
 
 * output swing clamps
 * Hold the outputs within about one threshold of each other so that the next stage's
-* floating plates stay well above VSS after a full-scale decision.
-xclamp_p amp_p amp_p amp_n VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xclamp_n amp_n amp_n amp_p VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* floating plates stay well above VSS after a full-scale decision. L = 0.13 um has the
+* highest threshold of this kit's NMOS, and the clamps must stay off at the 0.25 V output
+* offset that a stage can store at ff_hot. A 0.5 um clamp conducted there and cut the stage
+* gain by half.
+xclamp_p amp_p amp_p amp_n VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xclamp_n amp_n amp_n amp_p VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * CMFB amplifier
 * The CMO diode is 1/4 of a load, so 1 uA in it asks for 4 uA in each load.

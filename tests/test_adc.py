@@ -71,6 +71,64 @@ class Error(unittest.TestCase):
                 adc.error_lsb(found, [3, 130])
 
 
+class Overrange(unittest.TestCase):
+    def test_saturated_rails(self):
+        self.assertEqual(adc.saturation_misses([0, 1023], [0, 1023]), 0)
+
+    def test_each_missed_rail_counts_in_either_order(self):
+        self.assertEqual(adc.saturation_misses([1, 1023], [0, 1023]), 1)
+        self.assertEqual(adc.saturation_misses([0, 1021], [0, 1023]), 1)
+        self.assertEqual(adc.saturation_misses([512, 0], [0, 1023]), 2)
+
+    def test_bad_rail_lists_fail(self):
+        for found, expected in (([0], [0, 1023]), ([], []), ([3, 1020], [3, 1020])):
+            with self.assertRaises(adc.BenchError, msg=str(expected)):
+                adc.saturation_misses(found, expected)
+
+    def run_overrange(self, low, high):
+        """Figures of the overrange command when the two runs give these codes."""
+        import contextlib
+        import io
+        from unittest import mock
+        with tempfile.TemporaryDirectory() as folder:
+            words = Path(folder, "words")
+            words.write_text(".param trim_offset = 8\n.param trim_gain = 8\n")
+            results = {"overrange_low": low, "overrange_high": high}
+            out = io.StringIO()
+            with mock.patch.object(adc, "run_many", lambda corner, jobs, workers: {name: results[name] for name, _, _ in jobs}):
+                with contextlib.redirect_stdout(out):
+                    adc.command_overrange(corner(folder), adc.argparse.Namespace(words=str(words), jobs=2))
+            return adc.parse_measures(out.getvalue())
+
+    def test_figures_in_both_orders(self):
+        self.assertEqual(self.run_overrange([0, 1020], [1023, 3]), {"saturation_misses": 0, "recovery_lsb": 0})
+        self.assertEqual(self.run_overrange([0, 1018], [1023, 4]), {"saturation_misses": 0, "recovery_lsb": 2})
+        self.assertEqual(self.run_overrange([0, 1021], [1023, 1]), {"saturation_misses": 0, "recovery_lsb": 2})
+        self.assertEqual(self.run_overrange([2, 1020], [1023, 3]), {"saturation_misses": 1, "recovery_lsb": 0})
+        self.assertEqual(self.run_overrange([0, 1020], [1000, 3]), {"saturation_misses": 1, "recovery_lsb": 0})
+
+    def test_inputs_are_the_rails_and_the_far_codes(self):
+        here = corner()
+        seen = {}
+
+        def record(corner, jobs, workers):
+            seen.update({name: levels for name, levels, _ in jobs})
+            return {name: [0, 0] for name, _, _ in jobs}
+
+        from unittest import mock
+        with tempfile.TemporaryDirectory() as folder:
+            words = Path(folder, "words")
+            words.write_text(".param trim_offset = 8\n.param trim_gain = 8\n")
+            with mock.patch.object(adc, "run_many", record), mock.patch("sys.stdout"):
+                adc.command_overrange(here, adc.argparse.Namespace(words=str(words), jobs=2))
+        self.assertEqual(seen["overrange_low"], [0.0, here.level(1020)])
+        self.assertEqual(seen["overrange_high"], [1.2, here.level(3)])
+
+    def test_missing_conversion_fails(self):
+        with self.assertRaises(adc.BenchError):
+            self.run_overrange([0], [1023, 3])
+
+
 class Trim(unittest.TestCase):
     def test_locate_moves_against_the_code(self):
         here = corner()
