@@ -2,12 +2,13 @@ Konlad comparator: +/-390 uV decisions, each after an opposite full-scale decisi
 
 .include spice/konlad_comparator.sp
 
-* DAC source stand-ins, at least as slow as the string at ss_cold
+* DAC source stand-ins, at least as slow as the extracted string at ss_cold
 * The coarse-node path is the row and column switches (string_dc rsw_max_ohm, 1.7 kOhm) in
-* series with the fine selector (about 50 kOhm). The mid-tap path is string_dc rth_max_kohm
-* (376 kOhm), loaded so that with this comparator its time constant is at least the 90 ns
-* that the settling bench shows with the real comparator. dac_tau_ns prints that time constant.
-.param r_coarse=52k c_coarse=150f
+* series with the fine selector at mid-rail (about 78 kOhm, string_dc rth_max_kohm of 357 kOhm
+* less a quarter of the 1.08 MOhm fine string and the 10 kOhm CONV switch). The mid-tap path
+* is above string_dc rth_max_kohm, loaded so that with this comparator its time constant
+* (dac_tau_ns, about 95 ns) is above the 78 ns of the settling bench on the extracted string.
+.param r_coarse=82k c_coarse=150f
 .param r_mid=380k c_mid=160f
 
 * clock and control timing

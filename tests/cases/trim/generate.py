@@ -127,6 +127,14 @@ def main():
     good_case("noisy_symmetric_down.txt", -1.6, 2.3, order="down", maker=symmetric_noisy_sweep)
     good_case("noisy_gaussian_shuffled.txt", 1.1, 1.6, order="shuffle 3", tolerance=0.1, maker=gaussian_sweep)
 
+    # The production procedure: eight conversions a step, 1.5 LSB either side, at the input noise
+    # of a typical part and of a noisy one
+    def eight_a_step(sigma_lsb):
+        return lambda name, target, centre: gaussian_sweep(name, target, centre, conversions=8, sigma_lsb=sigma_lsb)
+
+    good_case("eight_a_step_shuffled.txt", 0.9, -1.1, order="shuffle 4", tolerance=0.25, maker=eight_a_step(0.16))
+    good_case("eight_a_step_noisy_up.txt", -1.3, 0.8, tolerance=0.3, maker=eight_a_step(0.25))
+
     # Garbled input
     low = clean_sweep("low", 64, 63.5)
     high = clean_sweep("high", 960, 959.5)
