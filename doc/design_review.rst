@@ -4,10 +4,14 @@ Design review
 The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases
 through it at the worst corner and reported only faults they could show, each with its
 failing case. A second reading of the plan and the specification raised three more cases
-(R2-1 to R2-3). The table keeps each finding, the fix as built, and the run that covers it.
-Figures are from schematic simulation. Runs named ``signoff sim`` were made while the
-blocks were designed. Runs named CI come from ``signoff run signoff/konlad.toml`` as
-``make test`` calls it, in the CI run of 2026-12-24 on a clean clone.
+(R2-1 to R2-3), and a review of the first whole-converter build raised RF10 to RF15. The
+table keeps each finding, the fix as built, and the run that covers it.
+
+Every analog block except the string is simulated as its schematic. The string is drawn,
+and every bench that uses it simulates its extracted netlist (Magic's extraction with each
+device's fingers joined and the couplings off the DAC path moved to ground). Runs named
+``signoff sim`` were made while the blocks were designed, on 2026-12-25. Runs named CI come
+from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -23,80 +27,139 @@ blocks were designed. Runs named CI come from ``signoff run signoff/konlad.toml`
        puts about 20 kOhm in series with the fine string and bends each segment boundary
        by 0.4 LSB.
      - Blocks settling, DNL and the comparator at ss_cold
-     - Two-level one-hot tap trees (column and row switch in series). Switches are sized
-       from their resistance at ss_cold and split by row: row 0 NMOS only, row 3 PMOS
-       only, rows 1 and 2 both.
-     - string_dc: worst coarse-path resistance 1710, 474 and 1709 Ohm and worst boundary
-       step 0.046, 0.036 and 0.075 LSB at ss_cold, ff_hot and the slow-cold crossing
-       (the crossing by hand-built header). Row segment_boundary_step in CI: met, worst 0.046 LSB (ss_cold).
+     - Two-level one-hot tap trees (column and row switch in series), sized at ss_cold and
+       split by row: rows 0 and 1 NMOS only, row 2 mostly NMOS with a 15 um PMOS, row 3 PMOS
+       only. The PMOS wells sit on VREFH, which weakens the body effect.
+     - string_dc on the extracted string (signoff sim): worst coarse-path resistance 666,
+       1663 and 511 Ohm and worst boundary step 0.036, 0.053 and 0.065 LSB at tt, ss_cold
+       and ff_hot. At the slow-cold crossing with fast resistors (make crossings) 1648 Ohm
+       and 0.086 LSB. Row segment_boundary_step in CI: CI_BOUNDARY.
    * - RF2
      - A 1 to 2 MOhm fine string at ss_cold makes a mid-tap step settle in about 1 us.
      - Blocks string_settling
-     - Fine string of 16 rhigh units, 0.82 MOhm at tt. The fine selector is tapered from
-       3 to 6 um to keep its capacitance off the taps.
-     - settling bench (steps that change ROW, four of them onto fine tap 8): 641 ns at
-       ss_cold, 462 ns at tt. Row string_settling in CI: met, 641 ns.
+     - Fine string of 16 rhigh units of 0.5 x 14 um, 0.72 MOhm at tt. The fine selector is
+       tapered from 2 to 4 um to keep its capacitance off the taps.
+     - settling bench, steps that change ROW onto fine tap 8, real comparator load (RF10).
+       Row string_settling in CI, extracted string: CI_SETTLING.
    * - RF3
      - A 90 ns DAC pole and three 30 ns preamp poles leave about 263 uV of a 0.4 V step
        at the latch instant.
      - Blocks comparator_resolution at ss_cold
-     - DAC source under 400 kOhm (376 kOhm at ss_cold), preamp tau 19 to 26 ns, bridge
-       edges of 100 ps into local inverters.
-     - comparator bench, both pairings (0.4 V step through the coarse-node source, 16-LSB
-       step through the mid-tap source): no wrong decision and a worst residual at the latch instant of 5.1, 3.7 and 8.3 uV at tt, ss_cold and ff_hot (signoff sim, no mismatch)
+     - DAC source under 400 kOhm (357 kOhm at ss_cold, extracted), preamp tau 19 to 26 ns,
+       bridge edges of 100 ps into local inverters.
+     - comparator bench with the DAC stand-ins of RF14, 20 mismatch samples (signoff sim):
+       worst residual at the latch instant 13.8 uV at ss_cold and 9.4 uV at ff_hot.
    * - RF4
      - An rppd coarse unit sized only by resistance has 0.67 to 3.2 % sigma, which gives
        1.1 to 5.6 LSB of worst INL over 20 samples.
      - Blocks inl
      - Coarse unit 6 x 9.5 um (57 um2 of body, about 0.21 % sigma).
-     - string_dc with 20 mismatch samples at tt: worst coarse endpoint INL 0.38 LSB.
-       Row string_coarse_inl in CI: met, worst 0.38 LSB over 20 samples. The systematic bow at ff_hot is 0.43 LSB
-       from PMOS junction leakage.
+     - Worst coarse endpoint INL of 20 mismatch samples on the extracted string, in the
+       table below. Row string_coarse_inl in CI: CI_COARSE_INL.
    * - RF5
      - Gain 6 a stage with the coupling dividers gives a chain gain of 115 to 146, and the
        unstored latch offset is 270 uV at the input.
      - Blocks comparator_resolution
-     - Per-stage gain 7.3 to 10.1 with the storage-cap divider counted, chain gain 526 to
-       1313 over corners (AC run of the preamps).
-     - comparator bench prints chain_gain beside wrong_decisions: chain gain 867, 1360 and 480 at tt, ss_cold and ff_hot; with 20 mismatch samples at ff_hot the chain gain is 370 to 500 and 4 samples make one wrong decision (listed as open)
+     - Per-stage gain 7.3 to 10.1 with the storage-cap divider counted. The swing clamps
+       are 0.5/0.13 um so that a stage that stores a large offset keeps its gain.
+     - comparator bench, 20 mismatch samples (signoff sim): chain gain 1267 to 1445 at
+       ss_cold and 434 to 546 at ff_hot.
    * - RF6
      - Binary trees and a full-window trim search need 185 to 300 CPU minutes in CI.
      - CI time
-     - One-hot trees (the whole converter has 580 MOSFETs). The trim bench
-       locates each transition with one conversion and steps only 1 LSB either side.
-     - One conversion with its power-up costs 51 s of CPU at tt and 56 s at ss_cold
-       (convert bench with one input). The
-       trim bench took 13 minutes of wall time with six runs in parallel. Bench wall
-       times of the CI run are in the README.
+     - One-hot trees (the whole converter has 580 MOSFETs). The trim bench locates each
+       transition with one conversion and steps only 1 LSB either side. The extracted string
+       is reduced for simulation (design notes).
+     - CI_CPU
    * - RF7
      - With the Cin plate precharged to VCM in cycle 1, the top plate is kicked by up to
        0.36 V half a cycle before AZ opens, leaving 1 to 4 LSB at ss_cold.
      - Blocks dc_error_corners
      - The top plates are precharged to VCM and the Cin plate tracks VIN from cycle 1, so
        AZ opens 2.3 us after the kick.
-     - comparator bench at ss_cold prints the top-plate residual when AZ opens:
-       -0.04 uV. convert bench inputs 3 and 1020 at ss_cold in CI: codes 3 and 1020 exactly, error_lsb 0 over the eight inputs.
+     - comparator bench at ss_cold prints the top-plate residual when AZ opens: -0.03 to
+       -0.06 uV over 20 samples (signoff sim). convert bench inputs 3 and 1020 at ss_cold
+       in CI: CI_CONVERT_SS.
    * - RF8
      - Cg sized for 4 LSB alone ignores the reference resistances and the selector, so the
        typical part trims at word 6 or 7.
      - Minor
      - Cg of 2.2 x 2.2 um (about 7.6 fF beside 1.5 pF) for 4 LSB plus the fixed drops.
-     - trim bench at tt: offset and gain words 9 and 9, gain error before trim
-       0.29 LSB.
+     - trim bench at tt in CI: CI_TRIM.
    * - RF9
      - VA from a high-resistance tap is kicked through Cr when the Cin plate jumps, which
        leaves up to 2.2 LSB at ss_cold.
      - Blocks model_agreement and dc_error_corners
-     - Offset sub-ladder of 32 rppd units, 248 kOhm at tt and at most 270 kOhm over
-       corners, with the kick 2.3 us ahead of AZ (RF7).
-     - comparator bench at ss_cold prints VA's deviation when AZ falls: 1.8 uV.
+     - Offset sub-ladder of 32 rppd units of 0.5 x 15 um (about 250 kOhm), with the kick
+       2.3 us ahead of AZ (RF7).
+     - comparator bench prints VA's deviation when AZ falls: 1.7 to 2.2 uV at ss_cold and
+       21 to 23 uV at ff_hot over 20 samples (signoff sim), under 0.03 LSB.
+   * - RF10
+     - The settling bench loaded the top plates with a stand-in for an older, smaller preamp
+       pair. With the real comparator the worst step took 717 ns at ss_cold.
+     - Blocks string_settling
+     - The bench loads the string with the real konlad_comparator after an auto-zero phase
+       and starts from zero with ramped supplies, so no operating point comes from ngspice's
+       transient fallback. The fine-string unit went from 16 to 14 um and the selector from
+       3, 3, 4 and 6 um to 2, 2, 3 and 4 um.
+     - settling at ss_cold (signoff sim): 579 ns on the schematic, 605 ns on the extracted
+       string with every coupling kept, 620 ns on the reduced extraction. CI: CI_SETTLING.
+       At ff_hot the worst figure is 770 ns, set by the latch's kickback at the latch instant,
+       769 ns after the step. The row is held at ss_cold only.
+   * - RF11
+     - A 0.8 V decision (VIN at one reference, VDAC at the other) drives the top plate below
+       VSS, and the held sample moves by about 74 mV at tt. Over-range inputs are normal in a
+       sensor channel.
+     - The comparator row reads a full-scale decision as the MSB trial of a full-scale input
+     - The comparator bench states that reading: the SAR never asks more of an in-range
+       input than the 0.4 V MSB trial. The over-range cases are recorded below. The overrange
+       bench converts VIN at 0 V and at VDD and then an in-range input, at every corner.
+     - Rows overrange_saturation and overrange_recovery in CI: CI_OVERRANGE.
+   * - RF12
+     - At ff_hot the first preamp's AZ switch leaks into a top plate that sits near VSS, which
+       fails 4 of 20 comparator samples and walks the held sample in conversions above about
+       code 980.
+     - Blocks comparator_resolution at ff_hot
+     - The middle node of each stacked first-stage AZ switch is driven through 20 fF from the
+       bottom plate under its top plate, so the outer device sees only a few mV. Longer
+       channels leak more per unit of on-conductance in this kit (design notes).
+     - az_leakage bench at ff_hot: the leakage against plate voltage is in the table below.
+       Row comparator_resolution in CI: CI_COMPARATOR. Codes 990, 1010 and 1023 at ff_hot
+       (convert bench with those inputs, signoff sim) give 990, 1010 and 1022.
+   * - RF13
+     - Output offset storage samples the chain's noise at auto-zero, so the noise power of
+       the open chain counts twice.
+     - The stretch row read optimistic
+     - The noise bench multiplies the open-chain estimate by the square root of 2 and prints
+       the kT/C noise of the two top plates beside it.
+     - noise bench (signoff sim): 122, 104 and 146 uV rms at tt, ss_cold and ff_hot, kT/C
+       74, 62 and 87 uV. The stretch row preamp_noise is missed and listed.
+   * - RF14
+     - The comparator bench drove VDAC from 10 kOhm and from 400 kOhm with 150 fF, faster
+       than the built DAC at ss_cold.
+     - Degrades the comparator evidence at ss_cold
+     - Stand-ins of 82 kOhm with 150 fF (coarse node through the fine selector) and 380 kOhm
+       with 160 fF (mid tap), each above the extracted string's figures at ss_cold and
+       stated beside them in the bench.
+     - comparator bench prints dac_tau_ns: 95 ns at ss_cold with the real comparator load,
+       against about 78 ns of the extracted string in the settling bench.
+   * - RF15
+     - With one conversion a quarter-LSB step, noise leaves more than 0.5 LSB of gain error
+       after trim in a few percent of parts.
+     - Production yield
+     - The production procedure converts each step eight times. The noiseless trim bench
+       keeps one conversion a step.
+     - Trim cases with eight conversions a step at 0.16 and 0.25 LSB rms of input noise
+       (tests/cases/trim) pass in make test. The datasheet that states the procedure is not
+       written yet.
    * - R2-1
      - One LSB is about 27 Ohm of coarse string, so a 14 Ohm row turn adds 0.5 LSB at
        code 256, and a capacitance-only extraction hides it.
      - Blocks dnl once the string is drawn
-     - Not built yet. The rule (wire and via resistance extracted on every path that
-       carries string current) is on the pending list with the drawn string.
-     - None yet.
+     - Row turns and reference feeds in Metal1 and Metal2 strips with via arrays. The layout
+       script sums every string-current path from the drawn geometry at the kit's maximum
+       sheet and via resistance, and writes them for the model.
+     - Row string_wire_drop in CI (signoff/string.toml): CI_WIRE.
    * - R2-2
      - Read literally, a conversion started from idle could begin in cycle 2 and give AZ
        a third of its time after a full-scale input step.
@@ -106,8 +169,7 @@ blocks were designed. Runs named CI come from ``signoff run signoff/konlad.toml`
        clocks.
      - Icarus tests of konlad_sar (idle start, back-to-back and reset cases) pass in
        make test. Every whole-converter run starts with a full-scale input step made
-       30 ns before the edge that samples STCONV; the trim bench converts the eight inputs
-       this way with error_lsb 0.
+       30 ns before the edge that samples STCONV.
    * - R2-3
      - With about 0.16 LSB rms of noise against quarter-LSB steps, a good part often reads
        63, 64, 63, 64 across a transition, and a trim computation that rejects reversals
@@ -117,3 +179,190 @@ blocks were designed. Runs named CI come from ``signoff run signoff/konlad.toml`
        code sweep, and accepts reversals inside a window around the transition.
      - Noisy synthetic sweeps with known answers (tests/cases/trim) pass in make test.
        Transient runs have no device noise, so the trim bench itself never shows it.
+
+Single-device rows of the tap tree
+----------------------------------
+
+The specification names transmission-gate trees. Rows 0 and 1 (0.2 to 0.6 V) use NMOS
+column and row switches only, and row 3 (0.8 to 1.0 V) PMOS only, because there one device
+passes the tap at every corner and a PMOS beside it would only add leakage into the string
+at 105 C. The worst column-plus-row switch resistance over the row's 16 segments, from
+string_dc on the extracted string (signoff sim at the corners, make crossings at the
+crossings):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row 0 (NMOS), Ohm
+     - Row 3 (PMOS), Ohm
+   * - tt
+     - 229
+     - 666
+   * - ss_cold
+     - 421
+     - 921
+   * - ff_hot
+     - 195
+     - 511
+   * - ss_cold_fast_rc
+     - 417
+     - 914
+   * - ff_hot_low_vdd_slow_rc
+     - 293
+     - 728
+   * - ss_hot_fast_rc
+     - 366
+     - 896
+
+Both stay below the 1663 Ohm of row 2 at ss_cold, which sets the boundary step.
+
+INL budget of the string
+------------------------
+
+The switch leakage at 105 C bowed the coarse nodes by 0.43 LSB at ff_hot. With the wells
+on VREFH and the NMOS-heavy rows it is 0.100 LSB (string_dc, extracted, no mismatch), held
+by the project's row string_leakage_bow. The worst endpoint INL of the 65 coarse nodes over
+20 mismatch samples, extracted string:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst of 20, LSB
+     - Run
+   * - tt
+     - CI_INL_TT
+     - CI, row string_coarse_inl (string_inl, one operating point a sample)
+   * - ss_cold
+     - 0.347
+     - signoff sim string_dc, 20 samples
+   * - ff_hot
+     - 0.425
+     - signoff sim string_dc, 20 samples
+
+Leakage of the first AZ switch
+------------------------------
+
+az_leakage bench at ff_hot with the middle node left at its own DC level, which is the
+leakage that the bootstrap removes. Currents into the top plate in pA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top plate, V
+     - 0.40
+     - 0.20
+     - 0.10
+     - 0.05
+     - 0.02
+     - 0.00
+     - -0.05
+   * - AZ switch
+     - -1.9
+     - 0.06
+     - 25.7
+     - 99.4
+     - 220.6
+     - 371.5
+     - 1357
+   * - Plate total
+     - 17.4
+     - 66.1
+     - 141.7
+     - 250.9
+     - 397.6
+     - 567.3
+     - 1607
+
+Over-range decisions
+--------------------
+
+Comparator decisions after an over-range overdrive, run once outside CI with the comparator
+bench's input and step changed, no mismatch. Each entry gives the wrong decisions among the
+three +/-390 uV tests and how far the held sample moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.8 V down (VIN at VREFH, VDAC to VREFL)
+     - 1, 68.4 mV
+     - 1, 3.94 mV
+     - 1, 182 mV
+   * - 0.8 V up (VIN at VREFL, VDAC to VREFH)
+     - 0, 7.4 uV
+     - 0, 1.0 uV
+     - 0, 46 uV
+   * - VIN at VDD, VDAC at mid-scale
+     - 1, 445 uV
+     - 0, 15.8 uV
+     - 1, 59.0 mV
+   * - VIN at 0 V, VDAC at mid-scale
+     - 0, 10.4 uV
+     - 0, 2.2 uV
+     - 2, 57 uV
+
+A case that drives the top plate below VSS still loses the held sample, which the bootstrap
+does not cover. In a conversion this happens only for an input beyond a reference, and the
+sample is taken again in the next conversion, as the overrange bench shows.
+
+Crossings
+---------
+
+``make crossings`` ran the shortest benches of every block (string_dc, settling, startup,
+cmfb and the comparator without mismatch) at three crossings of the corners, on 2026-12-25.
+The rows of signoff/konlad.toml apply unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_fast_rc
+     - ff_hot_low_vdd_slow_rc
+     - ss_hot_fast_rc
+   * - Process, supply, temperature, passives
+     - ss, 1.14 V, -40 C, bcs
+     - ff, 1.14 V, 105 C, wcs
+     - ss, 1.14 V, 105 C, bcs
+   * - reference_current, uA (at most 40)
+     - 32.8
+     - 26.5
+     - 32.2
+   * - segment_boundary_step, LSB (at most 0.1)
+     - 0.086
+     - 0.053
+     - 0.067
+   * - fine_string_units (at least 160)
+     - 1689
+     - 1616
+     - 1178
+   * - string_leakage_bow, LSB (at most 0.15)
+     - 0.026
+     - 0.198, missed and listed
+     - 0.073
+   * - string_settling, ns (at most 700)
+     - 437
+     - 494
+     - 374
+   * - CMFB phase margin, worst of three, deg (at least 60)
+     - 63.8
+     - 76.0
+     - 68.0
+   * - bias start-up, us (at most 20)
+     - 0.93
+     - 0.92
+     - 0.92
+   * - comparator wrong decisions, no mismatch (0)
+     - 0
+     - 0
+     - 0
+
+The bow at the fast-hot crossing with low supply is 0.198 LSB. With one segment selected for
+every node it stays under 0.1 LSB there (operating points at segments 24 and 40), so the
+extra depends on which segment is selected. The likely source is the selected row's off PMOS
+switches, whose gates sit only 0.14 V above their VREFH wells at 1.14 V, but this is not
+confirmed. It is listed in signoff/pending.

@@ -56,7 +56,7 @@ class DrawnPaths(unittest.TestCase):
     def test_coarse_link_known_answer(self):
         # A link bar spans two 6 um heads and the 1 um gap; the head metal (0.3 um) and the bar below it
         # (2.7 um) make it 3 um tall, so it is (2 * 6 / 3 + 1) / 3 squares of Metal1 at 135 mOhm/sq.
-        width = float(re.search(r"xcoarse1 .* w=([\d.]+)u", layout.schematic.netlist(False)).group(1))
+        width = float(re.search(r"xcoarse1 .* w=([\d.]+)u", layout.schematic.netlist()).group(1))
         squares = (2 * width / 3 + layout.UNIT_SPACE) / (layout.LINK_HEIGHT + 0.3)
         typical, maximum = self.wires["link_coarse2"]
         self.assertAlmostEqual(maximum, squares * 0.135, places=4)
@@ -76,7 +76,7 @@ class NetlistCheck(unittest.TestCase):
         return handle.name
 
     def generator(self):
-        return layout.schematic.netlist(wire_estimates=False)
+        return layout.schematic.netlist()
 
     def test_generator_netlist_passes(self):
         layout.check_netlist(self.write(self.generator()))
