@@ -116,7 +116,9 @@ def deck(corner, levels, words, supply_window=None):
         f".include {corner.netlist}",
         (ROOT / "spice" / "konlad_comparator.sp").read_text(),
         (ROOT / "spice" / "konlad_adc.sp").read_text(),
-        ".options method=gear reltol=1e-4",
+        # The reduced extraction of the string stopped one conversion at tt with a time step too
+        # small at a clock edge under ngspice's default abstol and gmin; tighter values pass.
+        ".options method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15",
         f"vdd vdd 0 {ramp('{vdd}')}",
         f"vrefh refh_source 0 {ramp('{vrefh}')}",
         "rrefh refh_source vrefh 10",

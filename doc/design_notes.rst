@@ -187,3 +187,14 @@ with every coupling kept, and the runs cost what the schematic did. Note that a 
 alone has about 15 % more capacitance in the kit's model than the same finger inside a
 multi-finger device (AC run of one 40 um PMOS both ways), so the joined form is also the
 closer one.
+
+Time step too small in a conversion at tt
+-----------------------------------------
+
+With the reduced extraction of the string, the conversion of code 768 at tt stopped with a
+time step too small at the falling clock edge of cycle 10, in the CI run of 2026-12-25. The
+same deck ran through with the full extraction and with the schematic string, so the reduced
+netlist is the trigger, but the node behind it was not found. The whole-converter decks now
+use abstol 1e-13 and gmin 1e-15 in place of ngspice's 1e-12 for both, which are tighter and
+take less artificial conductance. The failing deck then converts, and the four runs of the
+convert bench at tt give every code exactly.
