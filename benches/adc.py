@@ -95,8 +95,9 @@ def ramp(value):
     return f"pwl(0 0 {RAMP:.12g} {value})"
 
 
-def deck(corner, levels, words, supply_window=None):
+def deck(corner, levels, words, supply_window=None, options=None):
     """Deck text for back-to-back conversions of the given input voltages."""
+    options = options or SOLVER_OPTIONS[0]
     offset_bits, gain_bits = bits(words[0]), bits(words[1])
     trim_sources = [f"vto{3 - index} to{3 - index} 0 {ramp(bit * corner.vdd)}" for index, bit in enumerate(offset_bits)]
     trim_sources += [f"vtg{3 - index} tg{3 - index} 0 {ramp(bit * corner.vdd)}" for index, bit in enumerate(gain_bits)]
@@ -116,9 +117,7 @@ def deck(corner, levels, words, supply_window=None):
         f".include {corner.netlist}",
         (ROOT / "spice" / "konlad_comparator.sp").read_text(),
         (ROOT / "spice" / "konlad_adc.sp").read_text(),
-        # The reduced extraction of the string stopped one conversion at tt with a time step too
-        # small at a clock edge under ngspice's default abstol and gmin; tighter values pass.
-        ".options method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15",
+        f".options {options}",
         f"vdd vdd 0 {ramp('{vdd}')}",
         f"vrefh refh_source 0 {ramp('{vrefh}')}",
         "rrefh refh_source vrefh 10",
@@ -200,25 +199,39 @@ FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) 
                       r"|unable to open input file|mismatched xspice/co-simulator", re.I | re.M)
 
 
+# Solver options, tried in turn on a time step too small
+# On the reduced extraction of the string, about one whole-converter run in forty stops with a
+# time step too small at a clock edge under either set. In two CI runs each run that stopped
+# under one set ran through under the other, so a run that stops so is run again with the
+# tighter set. Both logs are kept, and a run that stops under both fails.
+SOLVER_OPTIONS = ("method=gear reltol=1e-4", "method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15")
+TIMESTEP = re.compile(r"timestep too small", re.I)
+
+
 def simulate(corner, name, levels, words, supply_window=None):
     """One ngspice run in its own folder; returns the codes and the measures."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(corner, levels, words, supply_window))
     try:
         shutil.copyfile(LOGIC, folder / LOGIC.name)
     except OSError as error:
         raise BenchError(f"cannot copy the logic {LOGIC}: {error.strerror}; run make rtl") from None
-    try:
-        with open(folder / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise BenchError(f"cannot run ngspice in {folder}: {error.strerror}") from None
-    text = (folder / "run.log").read_text(errors="replace")
-    failure = FAILURE.search(text)
-    if done.returncode or failure:
+    for attempt, options in enumerate(SOLVER_OPTIONS):
+        stem = "run" if attempt == 0 else f"run_retry{attempt}"
+        (folder / f"{stem}.sp").write_text(deck(corner, levels, words, supply_window, options))
+        try:
+            with open(folder / f"{stem}.log", "w") as log:
+                done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise BenchError(f"cannot run ngspice in {folder}: {error.strerror}") from None
+        text = (folder / f"{stem}.log").read_text(errors="replace")
+        failure = FAILURE.search(text)
+        if not done.returncode and not failure:
+            break
         reason = failure[0].strip() if failure else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {folder}: {reason}")
+        if not (failure and TIMESTEP.search(failure[0])) or attempt + 1 == len(SOLVER_OPTIONS):
+            raise BenchError(f"ngspice failed in {folder}: {reason}")
+        print(f"{name}: {reason} with '{options}', run again with '{SOLVER_OPTIONS[attempt + 1]}'", file=sys.stderr)
     measures = parse_measures(text)
     return codes(measures, len(levels), corner.vdd), measures
 

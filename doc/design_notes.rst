@@ -198,3 +198,14 @@ netlist is the trigger, but the node behind it was not found. The whole-converte
 use abstol 1e-13 and gmin 1e-15 in place of ngspice's 1e-12 for both, which are tighter and
 take less artificial conductance. The failing deck then converts, and the four runs of the
 convert bench at tt give every code exactly.
+
+Selector gate lines beside the fine taps
+----------------------------------------
+
+The first extraction of the drawn string settled in 936 ns at ss_cold, and 775 ns after a
+first rearrangement, against 559 ns for the schematic on the same deck. The fine selector's
+gate lines ran in the same routing channel as the fine taps and the selector nodes, and
+their coupling added straight to the capacitance that the fine string charges. The fine
+string's tracks are now spaced at 1 um, and the selector's gate lines get channels of their
+own away from the selector nodes. The drawn string then settled in 638 ns with every
+coupling kept (settling bench, signoff run of signoff/string.toml during layout).

@@ -190,6 +190,48 @@ class Deck(unittest.TestCase):
             adc.Corner({"SIGNOFF_VDD": "1.2"})
 
 
+class Retry(unittest.TestCase):
+    """simulate() with ngspice replaced by a script of logs, one a call."""
+
+    def run_with(self, logs):
+        calls = []
+
+        def fake_run(command, cwd, stdout, stderr):
+            deck = Path(cwd, command[-1]).read_text()
+            calls.append(next(line for line in deck.splitlines() if line.startswith(".options")))
+            stdout.write(logs[len(calls) - 1])
+            return type("Done", (), {"returncode": 0})()
+
+        good = "".join(f"eoc_0 = 1.2\neocb_0 = 0\n" + "".join(f"bit_0_{bit} = {1.2 if bit == 1 else 0}\n" for bit in range(10)))
+        logs = [good if log == "good" else log for log in logs]
+        with tempfile.TemporaryDirectory() as folder:
+            logic = Path(folder, "konlad_sar.vvp")
+            logic.write_text("")
+            saved = adc.subprocess.run, adc.LOGIC
+            adc.subprocess.run, adc.LOGIC = fake_run, logic
+            try:
+                return adc.simulate(corner(folder), "job", [0.5], (8, 8))[0], calls
+            finally:
+                adc.subprocess.run, adc.LOGIC = saved
+
+    def test_timestep_runs_again_with_the_tighter_set(self):
+        found, calls = self.run_with(["doAnalyses: TRAN:  Timestep too small; time = 1e-05\n", "good"])
+        self.assertEqual(found, [2])
+        self.assertEqual(calls, [f".options {options}" for options in adc.SOLVER_OPTIONS])
+
+    def test_first_run_good_needs_no_second(self):
+        found, calls = self.run_with(["good"])
+        self.assertEqual((found, len(calls)), ([2], 1))
+
+    def test_timestep_under_both_fails(self):
+        with self.assertRaises(adc.BenchError):
+            self.run_with(["Timestep too small\n", "Timestep too small\n"])
+
+    def test_other_error_fails_at_once(self):
+        with self.assertRaises(adc.BenchError):
+            self.run_with(["Error: unknown subckt\n", "good"])
+
+
 class Words(unittest.TestCase):
     def run_words(self, text):
         with tempfile.TemporaryDirectory() as folder:
