@@ -188,16 +188,18 @@ alone has about 15 % more capacitance in the kit's model than the same finger in
 multi-finger device (AC run of one 40 um PMOS both ways), so the joined form is also the
 closer one.
 
-Time step too small in a conversion at tt
------------------------------------------
+Time step too small in whole-converter runs
+-------------------------------------------
 
 With the reduced extraction of the string, the conversion of code 768 at tt stopped with a
-time step too small at the falling clock edge of cycle 10, in the CI run of 2026-12-25. The
-same deck ran through with the full extraction and with the schematic string, so the reduced
-netlist is the trigger, but the node behind it was not found. The whole-converter decks now
-use abstol 1e-13 and gmin 1e-15 in place of ngspice's 1e-12 for both, which are tighter and
-take less artificial conductance. The failing deck then converts, and the four runs of the
-convert bench at tt give every code exactly.
+time step too small at the falling clock edge of cycle 10, in the first CI run of
+2026-12-25. The same deck ran through with the full extraction, with the schematic string,
+with coupling kept on other subsets of nets, and with abstol 1e-13 and gmin 1e-15 in place of
+ngspice's 1e-12. With those tighter values in every deck, the second CI run stopped three
+other runs (a trim sweep at tt, a convert run and an overrange run at ss_cold), each of which
+had run through with the default values. No single node behind it was found. A run that
+stops with a time step too small is now run once more with the tighter values, both logs are
+kept in its folder, and a run that stops under both fails the bench.
 
 Selector gate lines beside the fine taps
 ----------------------------------------

@@ -41,54 +41,48 @@ simulates its extracted netlist. The other blocks are schematics so far.
 
 ## Results
 
-Every figure below comes from schematic simulation (transistors for every analog block,
-the logic running in ngspice by d_cosim) in the CI run of 2026-12-24 (`make test`, which
-calls `signoff run signoff/konlad.toml`). Nothing here comes from an extracted layout,
-because the string is not drawn yet, or from the model, which is not built yet.
-Open items are in signoff/pending.
+Every figure below comes from the clean-clone CI run of 2026-12-25 (`make test`, which calls
+`signoff run` on signoff/konlad.toml and signoff/string.toml) unless its row names another
+run. The string is simulated as its extracted layout (Magic's capacitance extraction, reduced
+for simulation) and every other analog block as its schematic, with the logic running in
+ngspice by d_cosim. Nothing comes from the model, which is not built yet. Open items are in
+signoff/pending.
 
-| Figure | Limit | Result | Where |
-|---|---|---|---|
-| Eight DC inputs after trim, worst error | 1 LSB | 0 LSB | tt |
-| Eight DC inputs with the typical words, worst error | 2 LSB | 0, 0 and 1 LSB | tt, ss_cold, ff_hot |
-| VDD current at 50 kS/s | 200 uA | 48.9 uA | tt |
-| Wrong decisions at +/-390 uV, 20 mismatch samples | 0 | 0, 0 and 1 (4 of 20 samples at ff_hot) | tt, ss_cold, ff_hot; open |
-| Worst coarse-row step settled to 0.25 LSB | 700 ns | 641 ns | ss_cold |
-| CMFB phase margin, worst of the three preamps | 60 deg | 67.2 deg | ss_cold |
-| Bias start-up from VDD at 90 % | 20 us | 0.93 us | ss_cold |
-| Preamp-chain input noise from .noise (stretch, an estimate) | 100 uV | 72 to 104 uV | 104 uV at ff_hot |
-| Offset and gain error before trim | | 0.61 and 0.29 LSB | tt |
-| Offset and gain error after trim | | 0.14 and -0.29 LSB | tt |
-| Reference current through the string | 40 uA | 27.0 to 32.1 uA | over corners |
-| Fine string in coarse units | 160 | 1143 to 2627 | over corners |
-| Extra step at a segment boundary | 0.1 LSB | 0.046 LSB | ss_cold |
-| Endpoint INL of the coarse nodes, 20 mismatch samples | 0.5 LSB | 0.38 LSB | tt |
-| DNL, INL, missing codes, model agreement, SFDR | | not measured (no model yet) | |
+| Figure | Limit | Result | Margin | Where | Netlist |
+|---|---|---|---|---|---|
+| Eight DC inputs after trim, worst error | 1 LSB | R_DC_TYP | | tt | extracted string |
+| Eight DC inputs with the typical words, worst error | 2 LSB | R_DC_CORNERS | | every corner | extracted string |
+| VDD current at 50 kS/s | 200 uA | R_IDD | | tt | extracted string |
+| Wrong decisions at +/-390 uV, 20 mismatch samples | 0 | 0 | | every corner | schematic |
+| Worst coarse-row step settled to 0.25 LSB | 700 ns | R_SETTLE | | ss_cold | extracted string |
+| CMFB phase margin, worst of the three preamps | 60 deg | R_PM | | ss_cold | schematic |
+| Bias start-up from VDD at 90 % | 20 us | R_STARTUP | | ss_cold | schematic |
+| Rail inputs that do not give code 0 or 1023 | 0 | 0 | | every corner | extracted string |
+| Conversion right after a rail input, worst error | 1 LSB at tt, 2 LSB | R_RECOVERY | | | extracted string |
+| Auto-zero time constant of the top plates | 100 ns | R_AZ | | ss_cold | schematic |
+| Preamp-chain input noise from .noise (stretch, an estimate) | 100 uV | R_NOISE | missed | ff_hot | schematic |
+| Offset and gain error before trim | | R_BEFORE | | tt | extracted string |
+| Offset and gain error after trim | | R_AFTER | | tt | extracted string |
+| Reference current through the string | 40 uA | R_IREF | | ff_hot | extracted string |
+| Fine string in coarse units | 160 | R_FINE | | ff_hot | extracted string |
+| Extra step at a segment boundary | 0.1 LSB | R_BOUNDARY | | ff_hot | extracted string |
+| Endpoint INL of the coarse nodes, 20 mismatch samples | 0.5 LSB | R_COARSE_INL | | tt | extracted string |
+| Coarse-node bow from switch leakage | 0.15 LSB | R_BOW | | ff_hot | extracted string |
+| Wire and via drop on string-current paths, at 40 uA | 0.05 LSB | R_WIRE | | drawn geometry | layout |
+| DRC errors in the kit's deck, LVS | 0, match | R_DRC | | | layout |
+| LU.b, largest distance from N+ to a substrate tie | 20 um | 10.8 um | 9.2 um | | layout (make rules) |
+| Wide-metal spacing violations (M1.e, M1.f, Mn.e, Mn.f) | 0 | 0 | | | layout (make rules) |
+| DNL, INL, missing codes, model agreement, SFDR | | not measured (no model yet) | | | |
 
-The trim words found at tt and 27 C are offset 9 and gain 9
-(trim/words, written by `make trim`).
+The trim words found at tt and 27 C are offset R_WORD_O and gain R_WORD_G (trim/words, written by
+`make trim`). The drawn string is 315.6 x 465.0 um (doc/plots/konlad_string_layout.png).
 
-One whole-converter conversion, with the power-up and idle time before it, costs 51 s
-of CPU at tt and 56 s at ss_cold (`signoff sim` of the convert bench with a single input
-at code 512, on the same netlists as CI). A run of several conversions costs about 67 s
-for each (supply bench at tt, three conversions, 202 s).
-
-Wall time of each bench in the same CI run, from the first to the last file written in
-its run folders, with `signoff run` sharing 8 cores among them:
+One conversion with its power-up, on the extracted string, costs about R_CONV_CPU s of CPU at tt
+(convert bench, four runs of two conversions). R_CI_TIME
 
 | Bench | Runs | Wall time |
 |---|---|---|
-| trim | 1 (up to six ngspice runs inside) | 19.1 min |
-| comparator | 60 (3 corners x 20 samples) | 9.9 min |
-| supply | 1 | 8.1 min |
-| convert | 3 | 6.1 min |
-| string_dc | 23 | 3.9 min |
-| settling | 1 | 1.2 min |
-| startup | 3 | 0.2 min |
-| cmfb | 3 | 0.1 min |
-| noise | 3 | under 0.1 min |
-
-The whole CI run took 19 minutes of wall time and 131 minutes of CPU.
+R_WALL
 
 ## Set-up
 
