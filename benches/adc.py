@@ -231,7 +231,8 @@ def simulate(corner, name, levels, words, supply_window=None):
         reason = failure[0].strip() if failure else f"exit code {done.returncode}"
         if not (failure and TIMESTEP.search(failure[0])) or attempt + 1 == len(SOLVER_OPTIONS):
             raise BenchError(f"ngspice failed in {folder}: {reason}")
-        print(f"{name}: {reason} with '{options}', run again with '{SOLVER_OPTIONS[attempt + 1]}'", file=sys.stderr)
+        print(f"{name}: the run with '{options}' stopped on its time step (log kept as {stem}.log), "
+              f"so it runs again with '{SOLVER_OPTIONS[attempt + 1]}'", file=sys.stderr)
     measures = parse_measures(text)
     return codes(measures, len(levels), corner.vdd), measures
 
@@ -414,7 +415,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("command", choices=("trim", "convert", "supply", "overrange", "words"))
     parser.add_argument("log", nargs="?", help="trim bench log, for the words command")
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    # signoff runs several benches at once on the same cores, so a bench takes three quarters of them
+    parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 1) * 3 // 4), help="ngspice runs at once")
     parser.add_argument("--words", default=str(WORDS_FILE))
     parser.add_argument("--codes", type=lambda text: [int(code) for code in text.split(",")],
                         help="convert these code centres instead of the eight DC inputs")
