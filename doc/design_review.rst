@@ -33,7 +33,7 @@ from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a
      - string_dc on the extracted string (signoff sim): worst coarse-path resistance 666,
        1663 and 511 Ohm and worst boundary step 0.036, 0.053 and 0.065 LSB at tt, ss_cold
        and ff_hot. At the slow-cold crossing with fast resistors (make crossings) 1648 Ohm
-       and 0.086 LSB. Row segment_boundary_step in CI: CI_BOUNDARY.
+       and 0.086 LSB. Row segment_boundary_step in CI: met, worst 0.065 LSB (ff_hot).
    * - RF2
      - A 1 to 2 MOhm fine string at ss_cold makes a mid-tap step settle in about 1 us.
      - Blocks string_settling
@@ -55,7 +55,7 @@ from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a
      - Blocks inl
      - Coarse unit 6 x 9.5 um (57 um2 of body, about 0.21 % sigma).
      - Worst coarse endpoint INL of 20 mismatch samples on the extracted string, in the
-       table below. Row string_coarse_inl in CI: CI_COARSE_INL.
+       table below. Row string_coarse_inl in CI: met, worst 0.357 LSB over 20 samples.
    * - RF5
      - Gain 6 a stage with the coupling dividers gives a chain gain of 115 to 146, and the
        unstored latch offset is 270 uV at the input.
@@ -85,7 +85,8 @@ from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a
        typical part trims at word 6 or 7.
      - Minor
      - Cg of 2.2 x 2.2 um (about 7.6 fF beside 1.5 pF) for 4 LSB plus the fixed drops.
-     - trim bench at tt in CI: CI_TRIM.
+     - trim bench at tt in CI: offset and gain words 9 and 9, offset and gain error 0.36 and 0.29 LSB before trim and
+       -0.11 and -0.29 LSB after, eight DC inputs exact.
    * - RF9
      - VA from a high-resistance tap is kicked through Cr when the Cin plate jumps, which
        leaves up to 2.2 LSB at ss_cold.
@@ -114,7 +115,9 @@ from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a
      - The comparator bench states that reading: the SAR never asks more of an in-range
        input than the 0.4 V MSB trial. The over-range cases are recorded below. The overrange
        bench converts VIN at 0 V and at VDD and then an in-range input, at every corner.
-     - Rows overrange_saturation and overrange_recovery in CI: CI_OVERRANGE.
+     - Rows overrange_saturation and overrange_recovery in CI: rail inputs give codes 0 and 1023 at every corner, and the
+       conversion right after is exact at tt and ss_cold and 1 LSB low at ff_hot (code 1020 gives 1019
+       there with no rail input before it too).
    * - RF12
      - At ff_hot the first preamp's AZ switch leaks into a top plate that sits near VSS, which
        fails 4 of 20 comparator samples and walks the held sample in conversions above about
@@ -124,7 +127,7 @@ from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a
        bottom plate under its top plate, so the outer device sees only a few mV. Longer
        channels leak more per unit of on-conductance in this kit (design notes).
      - az_leakage bench at ff_hot: the leakage against plate voltage is in the table below.
-       Row comparator_resolution in CI: CI_COMPARATOR. Codes 990, 1010 and 1023 at ff_hot
+       Row comparator_resolution in CI: met, no wrong decision in 20 samples at any corner. Codes 990, 1010 and 1023 at ff_hot
        (convert bench with those inputs, signoff sim) give 990, 1010 and 1022.
    * - RF13
      - Output offset storage samples the chain's noise at auto-zero, so the noise power of
@@ -232,7 +235,7 @@ by the project's row string_leakage_bow. The worst endpoint INL of the 65 coarse
      - Worst of 20, LSB
      - Run
    * - tt
-     - CI_INL_TT
+     - 0.357
      - CI, row string_coarse_inl (string_inl, one operating point a sample)
    * - ss_cold
      - 0.347

@@ -50,31 +50,31 @@ signoff/pending.
 
 | Figure | Limit | Result | Margin | Where | Netlist |
 |---|---|---|---|---|---|
-| Eight DC inputs after trim, worst error | 1 LSB | R_DC_TYP | | tt | extracted string |
+| Eight DC inputs after trim, worst error | 1 LSB | 0 LSB | 1 LSB | tt | extracted string |
 | Eight DC inputs with the typical words, worst error | 2 LSB | R_DC_CORNERS | | every corner | extracted string |
-| VDD current at 50 kS/s | 200 uA | R_IDD | | tt | extracted string |
-| Wrong decisions at +/-390 uV, 20 mismatch samples | 0 | 0 | | every corner | schematic |
-| Worst coarse-row step settled to 0.25 LSB | 700 ns | R_SETTLE | | ss_cold | extracted string |
-| CMFB phase margin, worst of the three preamps | 60 deg | R_PM | | ss_cold | schematic |
-| Bias start-up from VDD at 90 % | 20 us | R_STARTUP | | ss_cold | schematic |
+| VDD current at 50 kS/s | 200 uA | 49.0 uA | 151 uA | tt | extracted string |
+| Wrong decisions at +/-390 uV, 20 mismatch samples | 0 | 0 at every corner | | every corner | schematic |
+| Worst coarse-row step settled to 0.25 LSB | 700 ns | R_SETTLE | R_SETTLE_MARGIN | ss_cold | extracted string |
+| CMFB phase margin, worst of the three preamps | 60 deg | 65.4 deg | 5.4 deg | ss_cold | schematic |
+| Bias start-up from VDD at 90 % | 20 us | 0.93 us | 19.1 us | ss_cold | schematic |
 | Rail inputs that do not give code 0 or 1023 | 0 | 0 | | every corner | extracted string |
-| Conversion right after a rail input, worst error | 1 LSB at tt, 2 LSB | R_RECOVERY | | | extracted string |
-| Auto-zero time constant of the top plates | 100 ns | R_AZ | | ss_cold | schematic |
-| Preamp-chain input noise from .noise (stretch, an estimate) | 100 uV | R_NOISE | missed | ff_hot | schematic |
-| Offset and gain error before trim | | R_BEFORE | | tt | extracted string |
-| Offset and gain error after trim | | R_AFTER | | tt | extracted string |
-| Reference current through the string | 40 uA | R_IREF | | ff_hot | extracted string |
-| Fine string in coarse units | 160 | R_FINE | | ff_hot | extracted string |
-| Extra step at a segment boundary | 0.1 LSB | R_BOUNDARY | | ff_hot | extracted string |
-| Endpoint INL of the coarse nodes, 20 mismatch samples | 0.5 LSB | R_COARSE_INL | | tt | extracted string |
-| Coarse-node bow from switch leakage | 0.15 LSB | R_BOW | | ff_hot | extracted string |
+| Conversion right after a rail input, worst error | 1 LSB at tt, 2 LSB | 0 LSB at tt, 1 LSB | 1 LSB | | extracted string |
+| Auto-zero time constant of the top plates | 100 ns | 44.0 ns | 56 ns | ss_cold | schematic |
+| Preamp-chain input noise from .noise (stretch, an estimate) | 100 uV | 104 to 146 uV | missed by 46 uV | ff_hot | schematic |
+| Offset and gain error before trim | | 0.36 and 0.29 LSB | | tt | extracted string |
+| Offset and gain error after trim | | -0.11 and -0.29 LSB | | tt | extracted string |
+| Reference current through the string | 40 uA | 27.0 to 32.1 uA | 7.9 uA | ff_hot | extracted string |
+| Fine string in coarse units | 160 | 1177 to 2329 | 1017 | ff_hot | extracted string |
+| Extra step at a segment boundary | 0.1 LSB | 0.065 LSB | 0.035 LSB | ff_hot | extracted string |
+| Endpoint INL of the coarse nodes, 20 mismatch samples | 0.5 LSB | 0.357 LSB | 0.143 LSB | tt | extracted string |
+| Coarse-node bow from switch leakage | 0.15 LSB | 0.100 LSB | 0.050 LSB | ff_hot | extracted string |
 | Wire and via drop on string-current paths, at 40 uA | 0.05 LSB | R_WIRE | | drawn geometry | layout |
 | DRC errors in the kit's deck, LVS | 0, match | R_DRC | | | layout |
 | LU.b, largest distance from N+ to a substrate tie | 20 um | 10.8 um | 9.2 um | | layout (make rules) |
 | Wide-metal spacing violations (M1.e, M1.f, Mn.e, Mn.f) | 0 | 0 | | | layout (make rules) |
 | DNL, INL, missing codes, model agreement, SFDR | | not measured (no model yet) | | | |
 
-The trim words found at tt and 27 C are offset R_WORD_O and gain R_WORD_G (trim/words, written by
+The trim words found at tt and 27 C are offset 9 and gain 9 (trim/words, written by
 `make trim`). The drawn string is 315.6 x 465.0 um (doc/plots/konlad_string_layout.png).
 
 One conversion with its power-up, on the extracted string, costs about R_CONV_CPU s of CPU at tt
