@@ -11,7 +11,8 @@ Every analog block except the string is simulated as its schematic. The string i
 and every bench that uses it simulates its extracted netlist (Magic's extraction with each
 device's fingers joined and the couplings off the DAC path moved to ground). Runs named
 ``signoff sim`` were made while the blocks were designed, on 2026-12-25. Runs named CI come
-from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a clean clone.
+from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a clean clone of
+commit 4c21275.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +41,7 @@ from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a
      - Fine string of 16 rhigh units of 0.5 x 14 um, 0.72 MOhm at tt. The fine selector is
        tapered from 2 to 4 um to keep its capacitance off the taps.
      - settling bench, steps that change ROW onto fine tap 8, real comparator load (RF10).
-       Row string_settling in CI, extracted string: CI_SETTLING.
+       Row string_settling in CI, extracted string: met, 620 ns at ss_cold in both configurations.
    * - RF3
      - A 90 ns DAC pole and three 30 ns preamp poles leave about 263 uV of a 0.4 V step
        at the latch instant.
@@ -70,7 +71,9 @@ from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a
      - One-hot trees (the whole converter has 580 MOSFETs). The trim bench locates each
        transition with one conversion and steps only 1 LSB either side. The extracted string
        is reduced for simulation (design notes).
-     - CI_CPU
+     - The CI run took 23.3 minutes of wall time and 149 minutes of CPU on 8 cores (bench
+       wall times in the README). One conversion with its power-up costs about 80 s of CPU at
+       tt on the extracted string (the CI run's convert decks rerun alone).
    * - RF7
      - With the Cin plate precharged to VCM in cycle 1, the top plate is kicked by up to
        0.36 V half a cycle before AZ opens, leaving 1 to 4 LSB at ss_cold.
@@ -79,7 +82,7 @@ from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a
        AZ opens 2.3 us after the kick.
      - comparator bench at ss_cold prints the top-plate residual when AZ opens: -0.03 to
        -0.06 uV over 20 samples (signoff sim). convert bench inputs 3 and 1020 at ss_cold
-       in CI: CI_CONVERT_SS.
+       in CI: codes 3 and 1020 exactly, error_lsb 0 over the eight inputs.
    * - RF8
      - Cg sized for 4 LSB alone ignores the reference resistances and the selector, so the
        typical part trims at word 6 or 7.
@@ -104,7 +107,7 @@ from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a
        transient fallback. The fine-string unit went from 16 to 14 um and the selector from
        3, 3, 4 and 6 um to 2, 2, 3 and 4 um.
      - settling at ss_cold (signoff sim): 579 ns on the schematic, 605 ns on the extracted
-       string with every coupling kept, 620 ns on the reduced extraction. CI: CI_SETTLING.
+       string with every coupling kept, 620 ns on the reduced extraction. CI: met, 620 ns.
        At ff_hot the worst figure is 770 ns, set by the latch's kickback at the latch instant,
        769 ns after the step. The row is held at ss_cold only.
    * - RF11
@@ -162,7 +165,7 @@ from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a
      - Row turns and reference feeds in Metal1 and Metal2 strips with via arrays. The layout
        script sums every string-current path from the drawn geometry at the kit's maximum
        sheet and via resistance, and writes them for the model.
-     - Row string_wire_drop in CI (signoff/string.toml): CI_WIRE.
+     - Row string_wire_drop in CI (signoff/string.toml): met, 0.040 LSB (0.785 Ohm on the VREFH feed to gain word 0).
    * - R2-2
      - Read literally, a conversion started from idle could begin in cycle 2 and give AZ
        a third of its time after a full-scale input step.

@@ -41,7 +41,7 @@ simulates its extracted netlist. The other blocks are schematics so far.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-25 (`make test`, which calls
+Every figure below comes from the clean-clone CI run of 2026-12-25 on commit 4c21275 (`make test`, which calls
 `signoff run` on signoff/konlad.toml and signoff/string.toml) unless its row names another
 run. The string is simulated as its extracted layout (Magic's capacitance extraction, reduced
 for simulation) and every other analog block as its schematic, with the logic running in
@@ -51,10 +51,10 @@ signoff/pending.
 | Figure | Limit | Result | Margin | Where | Netlist |
 |---|---|---|---|---|---|
 | Eight DC inputs after trim, worst error | 1 LSB | 0 LSB | 1 LSB | tt | extracted string |
-| Eight DC inputs with the typical words, worst error | 2 LSB | R_DC_CORNERS | | every corner | extracted string |
+| Eight DC inputs with the typical words, worst error | 2 LSB | 0 at tt and ss_cold, 1 LSB at ff_hot | 1 LSB | every corner | extracted string |
 | VDD current at 50 kS/s | 200 uA | 49.0 uA | 151 uA | tt | extracted string |
 | Wrong decisions at +/-390 uV, 20 mismatch samples | 0 | 0 at every corner | | every corner | schematic |
-| Worst coarse-row step settled to 0.25 LSB | 700 ns | R_SETTLE | R_SETTLE_MARGIN | ss_cold | extracted string |
+| Worst coarse-row step settled to 0.25 LSB | 700 ns | 620.1 ns in both configurations | 80 ns | ss_cold | extracted string |
 | CMFB phase margin, worst of the three preamps | 60 deg | 65.4 deg | 5.4 deg | ss_cold | schematic |
 | Bias start-up from VDD at 90 % | 20 us | 0.93 us | 19.1 us | ss_cold | schematic |
 | Rail inputs that do not give code 0 or 1023 | 0 | 0 | | every corner | extracted string |
@@ -68,8 +68,8 @@ signoff/pending.
 | Extra step at a segment boundary | 0.1 LSB | 0.065 LSB | 0.035 LSB | ff_hot | extracted string |
 | Endpoint INL of the coarse nodes, 20 mismatch samples | 0.5 LSB | 0.357 LSB | 0.143 LSB | tt | extracted string |
 | Coarse-node bow from switch leakage | 0.15 LSB | 0.100 LSB | 0.050 LSB | ff_hot | extracted string |
-| Wire and via drop on string-current paths, at 40 uA | 0.05 LSB | R_WIRE | | drawn geometry | layout |
-| DRC errors in the kit's deck, LVS | 0, match | R_DRC | | | layout |
+| Wire and via drop on string-current paths, at 40 uA | 0.05 LSB | 0.040 LSB (0.785 Ohm, VREFH feed) | 0.010 LSB | drawn geometry | layout |
+| DRC errors in the kit's deck, LVS | 0, match | 0, match (581 devices) | | | layout |
 | LU.b, largest distance from N+ to a substrate tie | 20 um | 10.8 um | 9.2 um | | layout (make rules) |
 | Wide-metal spacing violations (M1.e, M1.f, Mn.e, Mn.f) | 0 | 0 | | | layout (make rules) |
 | DNL, INL, missing codes, model agreement, SFDR | | not measured (no model yet) | | | |
@@ -77,12 +77,23 @@ signoff/pending.
 The trim words found at tt and 27 C are offset 9 and gain 9 (trim/words, written by
 `make trim`). The drawn string is 315.6 x 465.0 um (doc/plots/konlad_string_layout.png).
 
-One conversion with its power-up, on the extracted string, costs about R_CONV_CPU s of CPU at tt
-(convert bench, four runs of two conversions). R_CI_TIME
+One conversion with its power-up, on the extracted string, costs about 80 s of CPU at tt
+(the convert decks of the CI run, rerun alone with two conversions each: 155 to 160 s). The
+CI run took 23.3 minutes of wall time and 149 minutes of CPU on 8 cores. The wall time of
+each bench, from the first to the last file written in its run folders, with `signoff run`
+sharing the 8 cores among them:
 
 | Bench | Runs | Wall time |
 |---|---|---|
-R_WALL
+| trim | 1 (up to six ngspice runs inside) | 21.2 min |
+| comparator | 60 (3 corners x 20 samples) | 11.4 min |
+| supply | 1 | 8.3 min |
+| convert | 3 | 7.3 min |
+| overrange | 3 | 2.6 min |
+| string_dc | 3 | 1.6 min |
+| settling | 1 in each configuration | 1.5 and 0.8 min |
+| string_inl | 20 | 0.3 min |
+| startup, cmfb, noise, az_leakage, wiring | 3, 3, 3, 1, 1 | 0.3 min or less each |
 
 ## Set-up
 
