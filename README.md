@@ -41,12 +41,12 @@ simulates its extracted netlist. The other blocks are schematics so far.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-25 on commit 4c21275 (`make test`, which calls
-`signoff run` on signoff/konlad.toml and signoff/string.toml) unless its row names another
-run. The string is simulated as its extracted layout (Magic's capacitance extraction, reduced
-for simulation) and every other analog block as its schematic, with the logic running in
-ngspice by d_cosim. Nothing comes from the model, which is not built yet. Open items are in
-signoff/pending.
+Every figure below comes from the clean-clone CI run of 2026-12-25 on commit 4c21275
+(`make test`, which calls `signoff run` on signoff/konlad.toml and signoff/string.toml)
+unless its row names another run. The string is simulated as its extracted layout (Magic's
+capacitance extraction, reduced for simulation) and every other analog block as its
+schematic, with the logic running in ngspice by d_cosim. Nothing comes from the model, which
+is not built yet. Open items are in signoff/pending.
 
 | Figure | Limit | Result | Margin | Where | Netlist |
 |---|---|---|---|---|---|
