@@ -13,14 +13,19 @@ def corner(folder="/tmp"):
                        "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": folder})
 
 
-def measures_for(found, vdd=1.2):
-    """Measures as the deck prints them for a list of codes."""
+def measures_text(found, vdd=1.2):
+    """Log lines as the deck prints its measures for a list of codes."""
     text = []
     for index, code in enumerate(found):
         text.append(f"eoc_{index}              =  {vdd:.6e}")
         text.append(f"eocb_{index}             =  {0:.6e}")
         text += [f"bit_{index}_{bit}           =  {vdd * ((code >> bit) & 1):.6e}" for bit in range(10)]
-    return adc.parse_measures("\n".join(text))
+    return "\n".join(text) + "\n"
+
+
+def measures_for(found, vdd=1.2):
+    """Measures as the deck prints them for a list of codes."""
+    return adc.parse_measures(measures_text(found, vdd))
 
 
 class Readout(unittest.TestCase):
@@ -202,8 +207,7 @@ class Retry(unittest.TestCase):
             stdout.write(logs[len(calls) - 1])
             return type("Done", (), {"returncode": 0})()
 
-        good = "".join(f"eoc_0 = 1.2\neocb_0 = 0\n" + "".join(f"bit_0_{bit} = {1.2 if bit == 1 else 0}\n" for bit in range(10)))
-        logs = [good if log == "good" else log for log in logs]
+        logs = [measures_text([2]) if log == "good" else log for log in logs]
         with tempfile.TemporaryDirectory() as folder:
             logic = Path(folder, "konlad_sar.vvp")
             logic.write_text("")
