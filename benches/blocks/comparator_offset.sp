@@ -1,0 +1,228 @@
+Konlad comparator: input-referred offset after auto-zero, preamp chain and latch
+
+.include spice/konlad_comparator.sp
+
+* DAC source stand-in, at least as slow as the extracted string at ss_cold
+* 82 kOhm is the coarse-node path, the row and column switches (string_dc rsw_max_ohm) in
+* series with the fine selector at mid-rail, about 78 kOhm.
+.param r_coarse=82k c_coarse=150f
+
+* clock and control timing
+.param period={1/650k} half={period/2} edge=100p
+.param logic_delay=1n
+.param t_sample={period + logic_delay} t_az={2*period + half} t_conv={3*period + logic_delay}
+
+* input and trip level
+* With Cg and Cr the trip level of VDAC is (VIN + c VREFL)/(1 + c) + (VB - VA), c = Cg/Cin,
+* and a change of VDAC counts 1 + c times at the input. c comes from the plate sizes of
+* konlad_frontend and must follow them.
+.param lsb={(vrefh - vrefl)/1024}
+.param vin_level=0.6
+.param c_in={31.6*31.6*1.5 + 4*31.6*0.04} c_gain={2.2*2.2*1.5 + 4*2.2*0.04}
+.param c_ratio={c_gain/c_in}
+.param va_level={vrefl + 3.5*lsb} vb_level={va_level + 0.5*lsb}
+.param trip={(vin_level + c_ratio*vrefl)/(1 + c_ratio) + vb_level - va_level}
+.csparam dac_scale={1/(1 + c_ratio)}
+.csparam comp_threshold={vdd/2}
+
+* supply, references and bias
+vsupply vdd 0 {vdd}
+vrefl_source vrefl_drive 0 {vrefl}
+rrefl vrefl_drive vrefl 10
+crefl vrefl 0 200f
+va_source va_drive 0 {va_level}
+ra va_drive va 60k
+vb_source vb_drive 0 {vb_level}
+rb vb_drive vb 60k
+vcm_source vcm_drive 0 {vrefl + 0.2}
+rcm vcm_drive vcm 5k
+ibias vdd ibias 5u
+
+* input through 1 kOhm
+vin_source vin_drive 0 {vin_level}
+rin vin_drive vin 1k
+
+* DAC at the trip level plus a test step
+* The control section sets vstep_source before the run and between latch instants.
+vdac_source dac_trip 0 {trip}
+vstep_source dac_drive dac_trip 0
+rdac dac_drive vdac {r_coarse}
+cdac vdac 0 {c_coarse}
+
+* control lines, each through a bridge-like 1 kOhm
+vclk_source clk_drive 0 pulse(0 {vdd} {half} {edge} {edge} {half - edge} {period})
+rclk clk_drive clk 1k
+vaz_source az_drive 0 pwl(0 {vdd} {t_az} {vdd} {t_az + edge} 0)
+raz az_drive az 1k
+vsample_source sample_drive 0 pwl(0 0 {t_sample} 0 {t_sample + edge} {vdd} {t_conv} {vdd}
++ {t_conv + edge} 0)
+rsample sample_drive sample 1k
+vconv_source conv_drive 0 pwl(0 {vdd} {t_sample} {vdd} {t_sample + edge} 0 {t_conv} 0
++ {t_conv + edge} {vdd})
+rconv conv_drive conv 1k
+
+xcomparator vdd 0 vin vdac vrefl va vb vcm ibias sample conv az clk comp konlad_comparator
+ccomp comp 0 5f
+
+.options method=gear reltol=1e-4
+.save v(comp) v(xcomparator.top_p) v(xcomparator.top_n) v(xcomparator.stage3_p) v(xcomparator.stage3_n)
+
+.control
+let period = 1/650e3
+let half = period/2
+let dac_delay = 10n
+let test = 100u
+let budget = 60u
+let last = 11
+let latch = vector(last + 1)*period + half
+let t_stop = latch[last] + 500n
+let readings = vector(last + 1)*0
+let decisions = vector(last + 1)*0
+let tops = vector(last + 1)*0
+
+* Offset figures
+* offset_uv is in VIN terms, and COMP is 1 when VIN is above the trip level by more than it.
+* The first two instants put -100 uV and +100 uV on the comparator, and the line through their
+* readings gives chain_gain and the zero of the preamp chain. Auto-zero does not store the
+* latch's own offset, so the later instants search for the latch threshold in latch-input
+* volts. offset_uv includes the latch, to within about 1 uV (5 uV for a latch near its 60 uV
+* budget), and latch_offset_uv is the latch's share. chain_gain is latch-input volts per
+* top-plate volt, as in the comparator bench.
+* With mismatch the chain's zero keeps moving after auto-zero, by up to 30 uV over these
+* instants at ff_hot. offset_drift_uv is its move from the first two instants to the last.
+
+* auto-zero, then a stop before each DAC step
+* The stops let each level follow the last decision, as the SAR logic does. A 20 ns step
+* ceiling keeps a run near 5 s, and 5 ns moved offset_uv by under 0.1 uV.
+let difference = -test
+let source_level = -difference*dac_scale
+alter vstep_source dc = $&source_level
+let t_next = 4*period + dac_delay
+stop when time > $&t_next
+tran 20n $&t_stop
+
+let lower = 0
+let upper = 0
+let have_lower = 0
+let have_upper = 0
+let reach = 8m
+let zero_before = 0
+let k = 3
+while k le last
+  * reading just before the latch instant, and the decision after it
+  * The measures print to /dev/null so that the log holds only the figures. A failed measure
+  * still reports.
+  let t_read = latch[k] - 2n
+  let t_decided = latch[k] + 400n
+  meas tran stage_p find v(xcomparator.stage3_p) at=$&t_read > /dev/null
+  meas tran stage_n find v(xcomparator.stage3_n) at=$&t_read > /dev/null
+  meas tran top_p find v(xcomparator.top_p) at=$&t_read > /dev/null
+  meas tran top_n find v(xcomparator.top_n) at=$&t_read > /dev/null
+  meas tran comp_now find v(comp) at=$&t_decided > /dev/null
+  let reading = stage_p - stage_n
+  let high = comp_now gt comp_threshold
+  let readings[k] = reading
+  let decisions[k] = high
+  let tops[k] = top_n - top_p
+
+  * threshold bracket
+  if high
+    if (have_upper eq 0) | (reading lt upper)
+      let upper = reading
+    end
+    let have_upper = 1
+  else
+    if (have_lower eq 0) | (reading gt lower)
+      let lower = reading
+    end
+    let have_lower = 1
+  end
+  if k eq 4
+    let gain = (readings[4] - readings[3])/(2*test)
+  end
+
+  * next level
+  * The first search level puts the chain at its zero. From there the step doubles from 8 mV
+  * until the decision changes, and then halves. Each level also allows for the zero's move
+  * over the last period.
+  if k lt last
+    if k eq 3
+      let difference = test
+    else
+      if k eq 4
+        let target = 0
+        if have_lower*(lower gt 0)
+          let target = lower + reach
+          let reach = 2*reach
+        end
+        if have_upper*(upper lt 0)
+          let target = upper - reach
+          let reach = 2*reach
+        end
+      else
+        if have_lower eq 0
+          let target = upper - reach
+          let reach = 2*reach
+        else
+          if have_upper eq 0
+            let target = lower + reach
+            let reach = 2*reach
+          else
+            if (upper - lower) gt (2*reach)
+              let target = high*(upper - reach) + (1 - high)*(lower + reach)
+              let reach = 2*reach
+            else
+              let target = (lower + upper)/2
+            end
+          end
+        end
+      end
+      let zero = difference - reading/gain
+      let zero_step = (k gt 4)*(zero - zero_before)
+      let zero_before = zero
+      let difference = zero + zero_step + target/gain
+    end
+    let source_level = -difference*dac_scale
+    alter vstep_source dc = $&source_level
+    delete all
+    if k lt last - 1
+      let t_next = (k + 2)*period + dac_delay
+      stop when time > $&t_next
+    end
+    resume
+  end
+  let k = k + 1
+end
+
+* sign check
+* A decision may disagree with the sign of its reading only within the latch offset budget.
+* At ff_hot the latch threshold also wanders by about 1 mV during the search, so two decisions
+* near it can contradict each other. The bracket then spans both, and its middle is taken.
+let wrong = 0
+let k = 3
+while k le last
+  let beyond = abs(readings[k]) gt budget*gain
+  let wrong = wrong + beyond*(decisions[k] ne (readings[k] gt 0))
+  let k = k + 1
+end
+
+* figures
+* An open bracket leaves latch_offset undefined, so that the echo lines fail.
+if have_lower*have_upper
+  let latch_offset = (lower + upper)/(2*gain)
+end
+let chain_zero = -test - readings[3]/gain
+let chain_zero_last = difference - readings[last]/gain
+let offset_uv = 1e6*(chain_zero + latch_offset)
+let latch_offset_uv = 1e6*latch_offset
+let offset_drift_uv = 1e6*(chain_zero_last - chain_zero)
+let chain_gain = (readings[4] - readings[3])/(tops[4] - tops[3])
+let decisions_consistent = wrong eq 0
+echo offset_uv = $&offset_uv
+echo latch_offset_uv = $&latch_offset_uv
+echo offset_drift_uv = $&offset_drift_uv
+echo chain_gain = $&chain_gain
+echo decisions_consistent = $&decisions_consistent
+.endc
+
+.end

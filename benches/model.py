@@ -1,0 +1,355 @@
+#!/usr/bin/env python3
+"""Block runs at one corner and sample, the real-number model fed from them, and its figures."""
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import adc
+import transfer
+
+ROOT = adc.ROOT
+MODEL = ROOT / "build" / "rtl" / "konlad_model_run.vvp"
+WIRES = ROOT / "build" / "layout" / "konlad_string.wires"
+BLOCKS = {
+    "string": ROOT / "benches" / "blocks" / "string_levels.sp",
+    "dac": ROOT / "benches" / "blocks" / "dac_tau.sp",
+    "offset": ROOT / "benches" / "blocks" / "comparator_offset.sp",
+    "noise": ROOT / "benches" / "noise.sp",
+}
+SEGMENTS = 64
+TAPS = 16
+RAMP_STEPS_PER_LSB = 20
+SINE_POINTS = 4096
+SINE_CYCLES = 67
+SINE_AMPLITUDE = 0.49  # of the span, so the sine stays clear of both end codes
+
+
+class BenchError(adc.BenchError):
+    pass
+
+
+# Block runs
+
+def block_deck(corner, path):
+    """A block deck with the corner's header and netlists after its title, and its includes made absolute."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if match and not os.path.isabs(match[1]):
+            line = f".include {ROOT / match[1]}"
+        body.append(line)
+    return "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}", *body, ""])
+
+
+def run_block(corner, name):
+    folder = corner.folder / f"block_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(block_deck(corner, BLOCKS[name]))
+    try:
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise BenchError(f"cannot run ngspice in {folder}: {error.strerror}") from None
+    text = (folder / "run.log").read_text(errors="replace")
+    failure = adc.FAILURE.search(text)
+    if done.returncode or failure:
+        reason = failure[0].strip() if failure else f"exit code {done.returncode}"
+        raise BenchError(f"block run {name} failed in {folder}: {reason}")
+    return folder, adc.parse_measures(text)
+
+
+def figure(measures, name, block):
+    value = measures.get(name)
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"block run {block} printed no {name}")
+    return value
+
+
+# String levels
+
+def read_columns(path, count):
+    """The value columns of a wrdata file of a DC sweep, one row a segment."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    if len(rows) != SEGMENTS or any(len(row) != 2 * count for row in rows):
+        raise BenchError(f"{path}: expected {SEGMENTS} rows of {count} sweep and value pairs")
+    try:
+        return [[float(row[2 * column + 1]) for column in range(count)] for row in rows]
+    except ValueError:
+        raise BenchError(f"{path}: not a number") from None
+
+
+def read_wires(path=WIRES):
+    """Maximum resistance of each string-current path, by name, as the layout script wrote it."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}; run make layout") from None
+    wires = {}
+    for line in lines:
+        words = line.split()
+        try:
+            wires[words[0]] = float(words[2])
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}: bad line {line!r}") from None
+    return wires
+
+
+def wire_below(wires, gain_word):
+    """Wire resistance below each coarse node's column tap, and along the whole path.
+
+    A column switch meets its node in the middle of the link between two units, and the turns
+    at nodes 16, 32 and 48 count as links. Above the array come the feed into the gain ladder,
+    the ladder links below the selected node and that node's feed from VREFH.
+    """
+    def link(node):
+        key = "turn_VCM" if node == 16 else f"turn_coarse{node}" if node in (32, 48) else f"link_coarse{node}"
+        if key not in wires:
+            raise BenchError(f"the wire list has no {key}")
+        return wires[key]
+
+    try:
+        below = [wires["feed_VREFL"]]
+        run = wires["feed_VREFL"]
+        for node in range(1, SEGMENTS):
+            below.append(run + link(node) / 2)
+            run += link(node)
+        below.append(run)
+        total = run + link(SEGMENTS) + sum(wires[f"link_gain{n}"] for n in range(1, gain_word))
+        total += wires[f"feed_VREFH_gain{gain_word}"]
+    except KeyError as missing:
+        raise BenchError(f"the wire list has no {missing.args[0]}") from None
+    return below, total
+
+
+def string_levels(folder, wires, gain_word):
+    """The 1024 levels, VA and VB, each moved for the wire and via resistance of the string's path.
+
+    The extraction is capacitance only. At each segment's operating point the string current
+    and the resistance below every node follow from the node voltages, so the wires are added
+    to that resistance and the fine taps are rescaled between their two coarse nodes.
+    """
+    taps = read_columns(folder / "string_taps.txt", TAPS)
+    nodes = read_columns(folder / "string_nodes.txt", SEGMENTS + 1)
+    ends = read_columns(folder / "string_ends.txt", 6)
+    below, total = wire_below(wires, gain_word)
+    levels, references = [], []
+    for segment in range(SEGMENTS):
+        va, vb, low_source, low, high_source, _ = ends[segment]
+        current = (low - low_source) / 10
+        if current <= 0:
+            raise BenchError(f"no string current with segment {segment} selected")
+        resistance = (high_source - low_source) / current
+        current_wired = (high_source - low_source) / (resistance + total)
+
+        def wired(voltage, node_below):
+            return low_source + current_wired * ((voltage - low_source) / current + node_below)
+
+        lower, upper = nodes[segment][segment], nodes[segment][segment + 1]
+        lower_wired, upper_wired = wired(lower, below[segment]), wired(upper, below[segment + 1])
+        scale = (upper_wired - lower_wired) / (upper - lower)
+        levels += [lower_wired + (tap - lower) * scale for tap in taps[segment]]
+        if segment == 0:
+            references = [lower_wired + (va - lower) * scale, lower_wired + (vb - lower) * scale, low]
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise BenchError("the string levels do not rise with the code")
+    return levels, references
+
+
+# Front-end capacitor ratio
+
+def capacitance(width, length):
+    """cap_cmim from its drawn size: 1.5 fF/um2 and 40 aF/um of perimeter."""
+    return width * length * 1.5e-15 + 2 * (width + length) * 0.04e-15
+
+
+def cap_ratio(netlist):
+    """Cg / Cin from the konlad_frontend in the netlist that signoff supplies."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {netlist}: {error.strerror}") from None
+    body = re.search(r"(?ims)^\.subckt\s+konlad_frontend\b(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"{netlist} has no konlad_frontend")
+    sizes = {}
+    for name in ("xcin", "xcg"):
+        match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", body[1])
+        if not match:
+            raise BenchError(f"konlad_frontend in {netlist} has no cap_cmim {name}")
+        sizes[name] = capacitance(float(match[1]), float(match[2]))
+    return sizes["xcg"] / sizes["xcin"]
+
+
+# Model
+
+def noise_seed():
+    """The model's noise follows the run's mismatch seed, and a run with no mismatch takes 1."""
+    text = os.environ.get("SIGNOFF_SEED") or "1"
+    if not text.isdigit():
+        raise BenchError(f"SIGNOFF_SEED {text!r} is not a whole number")
+    return int(text)
+
+
+def parameters(corner, blocks, words):
+    folder, _ = blocks["string"]
+    levels, (va, vb, vrefl) = string_levels(folder, read_wires(), words[1])
+    _, dac = blocks["dac"]
+    _, offset = blocks["offset"]
+    _, noise = blocks["noise"]
+    chain = figure(noise, "input_noise_uv", "noise") / math.sqrt(2) * 1e-6
+    ktc = figure(noise, "ktc_uv", "noise") * 1e-6
+    values = {
+        "vrefl": vrefl,
+        "vrefh": corner.vrefh,
+        "cap_ratio": cap_ratio(corner.netlist),
+        "offset": figure(offset, "offset_uv", "offset") * 1e-6,
+        "decision_noise": chain,
+        "sample_noise": math.hypot(ktc, chain),
+        "tau": figure(dac, "dac_tau_ns", "dac") * 1e-9,
+        "table_offset": words[0],
+        "table_gain": words[1],
+        "seed": noise_seed(),
+        "va": va,
+        "vb": vb,
+    }
+    return values, levels
+
+
+def parameter_text(values, levels):
+    lines = [f"{name} {value:.12g}" for name, value in values.items()]
+    lines += [f"level {code} {level:.12g}" for code, level in enumerate(levels)]
+    return "\n".join(lines) + "\n"
+
+
+def run_model(corner, name, settings, inputs, words):
+    """Codes of the model for the inputs, one conversion each."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "parameters.txt").write_text(settings)
+    (folder / "inputs.txt").write_text("".join(f"{value:.12g}\n" for value in inputs))
+    command = ["vvp", "-n", str(MODEL), "+params=parameters.txt", "+inputs=inputs.txt", "+codes=codes.txt",
+               f"+offset_word={words[0]}", f"+gain_word={words[1]}"]
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"cannot run the model: {error.strerror}") from None
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "FATAL" in done.stdout:
+        error = next((line for line in done.stdout.splitlines() if line.startswith("FATAL")), f"exit code {done.returncode}")
+        raise BenchError(f"model run {name}: {error}")
+    try:
+        codes = transfer.read_codes(folder / "codes.txt")
+        transfer.check_codes(codes, len(inputs))
+    except transfer.TransferError as error:
+        raise BenchError(f"model run {name}: {error}") from None
+    return codes
+
+
+def block_runs(corner, pool, names=tuple(BLOCKS)):
+    return {name: pool.submit(run_block, corner, name) for name in names}
+
+
+def print_parameters(corner, values):
+    print(f"dac_tau_ns = {values['tau'] * 1e9:.4g}")
+    print(f"offset_uv = {values['offset'] * 1e6:.4g}")
+    print(f"noise_lsb = {math.hypot(values['sample_noise'], values['decision_noise']) / corner.lsb:.4g}")
+    print(f"cap_ratio = {values['cap_ratio']:.5g}")
+
+
+# Commands
+
+def command_linearity(corner, arguments, pool):
+    # DNL and INL are static figures, taken where each code is as likely as the next. The noise
+    # is set to zero for the ramp, because 20 conversions a code would turn 0.18 LSB of noise into
+    # about 0.4 LSB of scatter in the worst code width. noise_lsb is printed beside them.
+    words = adc.read_words(arguments.words)
+    blocks = {name: future.result() for name, future in block_runs(corner, pool).items()}
+    values, levels = parameters(corner, blocks, words)
+    quiet = dict(values, decision_noise=0.0, sample_noise=0.0)
+    step = corner.lsb / RAMP_STEPS_PER_LSB
+    low, high = corner.vrefl - 2 * corner.lsb, corner.vrefh + 2 * corner.lsb
+    codes = run_model(corner, "model_ramp", parameter_text(quiet, levels), transfer.ramp_inputs(low, high, step), words)
+    dnl, inl, missing = transfer.linearity(codes, low, step, corner.lsb)
+    dnl_codes, inl_codes = transfer.profile(codes, low, step, corner.lsb)
+    rows = [f"{code} {dnl_codes[code - 1]:.5f} {inl_codes[code - 1]:.5f}" for code in range(1, 1023)]
+    (corner.folder / "linearity.txt").write_text("# code dnl_lsb inl_lsb, INL at the transition into the code\n"
+                                                 + "\n".join(rows) + "\n")
+    print_parameters(corner, values)
+    print(f"dnl_lsb = {dnl:.4g}")
+    print(f"inl_lsb = {inl:.4g}")
+    print(f"missing_codes = {missing}")
+
+
+def command_spectrum(corner, arguments, pool):
+    words = adc.read_words(arguments.words)
+    blocks = {name: future.result() for name, future in block_runs(corner, pool).items()}
+    values, levels = parameters(corner, blocks, words)
+    middle, amplitude = (corner.vrefl + corner.vrefh) / 2, SINE_AMPLITUDE * (corner.vrefh - corner.vrefl)
+    inputs = transfer.sine_inputs(middle, amplitude, SINE_CYCLES, SINE_POINTS)
+    codes = run_model(corner, "model_sine", parameter_text(values, levels), inputs, words)
+    spectrum = transfer.spectrum_db(codes)
+    (corner.folder / "spectrum.txt").write_text(f"# bin dB, {SINE_CYCLES} cycles in {SINE_POINTS} points\n"
+                                                + "".join(f"{index} {value:.3f}\n" for index, value in enumerate(spectrum)))
+    print_parameters(corner, values)
+    print(f"sfdr_db = {transfer.sfdr_db(codes, SINE_CYCLES):.4g}")
+
+
+def command_agreement(corner, arguments, pool):
+    words = adc.read_words(arguments.words)
+    inputs = [corner.level(code) for code in adc.DC_CODES]
+    # The block runs take a few seconds each, so they share one worker beside the conversions
+    chunks = adc.split(inputs, max(1, arguments.jobs - 1))
+    converting = {f"convert_{index}": pool.submit(adc.simulate, corner, f"convert_{index}", chunk, words)
+                  for index, chunk in enumerate(chunks)}
+    blocks = {name: future.result() for name, future in block_runs(corner, pool).items()}
+    values, levels = parameters(corner, blocks, words)
+    modelled = run_model(corner, "model_inputs", parameter_text(values, levels), inputs, words)
+    transistors = [code for name in converting for code in converting[name].result()[0]]
+    print_parameters(corner, values)
+    for ideal, model_code, code in zip(adc.DC_CODES, modelled, transistors):
+        print(f"input at code {ideal}: model {model_code}, transistors {code}")
+    print(f"code_diff_lsb = {code_difference(modelled, transistors)}")
+
+
+def code_difference(modelled, transistors):
+    """Worst |model code - transistor code|."""
+    if not modelled or len(modelled) != len(transistors):
+        raise BenchError(f"{len(modelled)} model codes for {len(transistors)} transistor codes")
+    return max(abs(model_code - code) for model_code, code in zip(modelled, transistors))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("command", choices=("linearity", "agreement", "spectrum"))
+    parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 1) * 3 // 4), help="runs at once")
+    parser.add_argument("--words", default=str(adc.WORDS_FILE))
+    arguments = parser.parse_args(argv)
+    begin = time.monotonic()
+    try:
+        corner = adc.Corner(os.environ)
+        command = {"linearity": command_linearity, "agreement": command_agreement,
+                   "spectrum": command_spectrum}[arguments.command]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+            command(corner, arguments, pool)
+    except (adc.BenchError, transfer.TransferError) as error:
+        print(f"{arguments.command}: {error}", file=sys.stderr)
+        return 1
+    print(f"bench_wall_s = {time.monotonic() - begin:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

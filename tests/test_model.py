@@ -1,0 +1,232 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model  # noqa: E402
+import transfer  # noqa: E402
+
+LSB = 0.8 / 1024
+LOW = 0.2 - 2 * LSB
+STEP = LSB / 20
+RUN = model.MODEL
+
+
+def ideal_levels():
+    return [0.2 + code * LSB for code in range(1024)]
+
+
+def parameter_text(levels, **values):
+    settings = {"vrefl": 0.2, "vrefh": 1.0, "va": 0.2 + 3.5 * LSB, "vb": 0.2 + 4 * LSB}
+    settings.update(values)
+    lines = [f"{name} {value!r}" for name, value in settings.items()]
+    lines += [f"level {code} {level!r}" for code, level in enumerate(levels)]
+    return "\n".join(lines) + "\n"
+
+
+def run_model(inputs, text=None, words=(8, 8)):
+    """Codes of the model, or the failed run's output."""
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        (folder / "inputs.txt").write_text("".join(f"{value!r}\n" for value in inputs))
+        command = ["vvp", "-n", str(RUN), "+inputs=inputs.txt", "+codes=codes.txt",
+                   f"+offset_word={words[0]}", f"+gain_word={words[1]}"]
+        if text is not None:
+            (folder / "parameters.txt").write_text(text)
+            command.append("+params=parameters.txt")
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+        if done.returncode or "FATAL" in done.stdout:
+            return None, done.stdout
+        return transfer.read_codes(folder / "codes.txt"), done.stdout
+
+
+def ramp_linearity(text=None):
+    codes, output = run_model(transfer.ramp_inputs(LOW, 1.0 + 2 * LSB, STEP), text)
+    if codes is None:
+        raise AssertionError(output)
+    return transfer.linearity(codes, LOW, STEP, LSB)
+
+
+@unittest.skipUnless(RUN.exists(), "build/rtl/konlad_model_run.vvp is missing: run make rtl")
+class ModelArithmetic(unittest.TestCase):
+    def test_ideal_string_gives_the_ideal_transfer(self):
+        inputs = [0.2 + (code + fraction) * LSB for code in (0, 1, 255, 256, 511, 512, 1022, 1023)
+                  for fraction in (-0.45, 0.0, 0.45)]
+        codes, output = run_model(inputs)
+        self.assertIsNotNone(codes, output)
+        expected = [max(0, min(1023, round((value - 0.2) / LSB))) for value in inputs]
+        self.assertEqual(codes, expected)
+
+    def test_ideal_ramp(self):
+        dnl, inl, missing = ramp_linearity(parameter_text(ideal_levels()))
+        self.assertLess(dnl, 1e-9)
+        self.assertLess(inl, 1e-9)
+        self.assertEqual(missing, 0)
+
+    def test_one_tap_moved(self):
+        # Level 500 up by 0.3 LSB moves the transition into code 500 up by 0.3 LSB
+        levels = ideal_levels()
+        levels[500] += 0.3 * LSB
+        dnl, inl, missing = ramp_linearity(parameter_text(levels))
+        self.assertAlmostEqual(dnl, 0.3, delta=0.002)
+        self.assertAlmostEqual(inl, 0.3, delta=0.002)
+        self.assertEqual(missing, 0)
+
+    def test_worst_tap_in_both_orders(self):
+        for first, second in ((0.2, -0.4), (-0.4, 0.2)):
+            levels = ideal_levels()
+            levels[300] += first * LSB
+            levels[700] += second * LSB
+            dnl, inl, _ = ramp_linearity(parameter_text(levels))
+            self.assertAlmostEqual(dnl, 0.4, delta=0.002)
+            self.assertAlmostEqual(inl, 0.4, delta=0.002)
+
+    def test_offset_sign(self):
+        # An offset of +0.3 LSB needs VIN 0.3 LSB higher for the same code
+        text = parameter_text(ideal_levels(), offset=0.3 * LSB)
+        codes, output = run_model([0.2 + 100.7 * LSB, 0.2 + 100.9 * LSB], text)
+        self.assertEqual(codes, [100, 101], output)
+
+    def test_gain_word_compresses_the_span(self):
+        # Two gain words above the table's compress the span by 1 LSB, so the transitions near
+        # code 1000 come about 0.98 LSB lower in VIN
+        text = parameter_text(ideal_levels())
+        inputs = [0.2 + 999.3 * LSB, 0.2 + 999.55 * LSB]
+        codes, output = run_model(inputs, text, words=(8, 8))
+        self.assertEqual(codes, [999, 1000], output)
+        codes, output = run_model(inputs, text, words=(8, 10))
+        self.assertEqual(codes, [1000, 1001], output)
+
+    def test_offset_word_moves_vb(self):
+        # Each offset word is half an LSB of segment 0; word 10 lowers every transition by 1 LSB
+        text = parameter_text(ideal_levels())
+        codes, output = run_model([0.2 + 99.6 * LSB], text, words=(10, 8))
+        self.assertEqual(codes, [101], output)
+
+        # and word 6 raises them by 1 LSB
+        codes, output = run_model([0.2 + 99.6 * LSB], text, words=(6, 8))
+        self.assertEqual(codes, [99], output)
+
+    def test_garbled_parameters_fail(self):
+        codes, _ = run_model([0.6], parameter_text(ideal_levels()[:1000]))
+        self.assertIsNone(codes)
+        codes, _ = run_model([0.6], parameter_text(ideal_levels(), unknown_name=1.0))
+        self.assertIsNone(codes)
+        codes, _ = run_model([0.6], parameter_text(ideal_levels()).replace("level 7 ", "level 7 x"))
+        self.assertIsNone(codes)
+
+    def test_missing_inputs_fail(self):
+        codes, _ = run_model([])
+        self.assertIsNone(codes)
+
+
+class Wires(unittest.TestCase):
+    def wires(self, link=0.2, turn=0.3, feed=0.1):
+        wires = {"feed_VREFL": feed, "turn_VCM": turn, "turn_coarse32": turn, "turn_coarse48": turn}
+        wires.update({f"link_coarse{node}": link for node in range(1, 65) if node not in (16, 32, 48)})
+        wires.update({f"link_gain{n}": 0.05 for n in range(1, 15)})
+        wires.update({f"feed_VREFH_gain{n}": 0.5 for n in range(16)})
+        return wires
+
+    def test_path_known_answer(self):
+        below, total = model.wire_below(self.wires(), 9)
+        self.assertAlmostEqual(below[0], 0.1)
+        self.assertAlmostEqual(below[1], 0.1 + 0.1)
+        self.assertAlmostEqual(below[16], 0.1 + 15 * 0.2 + 0.15)
+        self.assertAlmostEqual(below[64], 0.1 + 60 * 0.2 + 3 * 0.3)
+        self.assertAlmostEqual(total, 0.1 + 61 * 0.2 + 3 * 0.3 + 8 * 0.05 + 0.5)
+
+    def test_missing_path_fails(self):
+        wires = self.wires()
+        del wires["link_coarse40"]
+        with self.assertRaises(model.BenchError):
+            model.wire_below(wires, 8)
+
+    def write_sweep(self, folder, resistance_per_node, wires):
+        """A linear string of 64 equal units between 10-Ohm sources, and its sweep files."""
+        low_source, high_source, unit = 0.2, 1.0, 420.0
+        total = 2 * 10 + 64 * unit
+        current = (high_source - low_source) / total
+        nodes = [low_source + current * (10 + unit * node) for node in range(65)]
+        taps, ends, node_rows = [], [], []
+        for segment in range(64):
+            taps.append([nodes[segment] + (nodes[segment + 1] - nodes[segment]) * f / 16 for f in range(16)])
+            node_rows.append(nodes)
+            ends.append([nodes[0] + 3.5 * LSB, nodes[0] + 4 * LSB, low_source, nodes[0], high_source, nodes[64]])
+        for name, rows in (("string_taps.txt", taps), ("string_nodes.txt", node_rows), ("string_ends.txt", ends)):
+            (folder / name).write_text("".join(" ".join(f"{segment} {value!r}" for value in row) + "\n"
+                                               for segment, row in enumerate(rows)))
+        return nodes, current, total
+
+    def test_wires_scale_the_levels(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            wires = self.wires(link=0.0, turn=0.0, feed=0.0)
+            wires.update({f"link_gain{n}": 0.0 for n in range(1, 15)})
+            wires.update({f"feed_VREFH_gain{n}": 0.0 for n in range(16)})
+            nodes, current, total = self.write_sweep(folder, 420.0, wires)
+            levels, (va, vb, vrefl) = model.string_levels(folder, wires, 8)
+            self.assertAlmostEqual(levels[0], nodes[0], places=12)
+            self.assertAlmostEqual(levels[1023], nodes[63] + (nodes[64] - nodes[63]) * 15 / 16, places=12)
+            self.assertAlmostEqual(vrefl, nodes[0], places=12)
+
+            # 8.4 Ohm at the VREFH feed alone lowers the current by 8.4 / total and every level with it
+            wires["feed_VREFH_gain8"] = 8.4
+            levels, _ = model.string_levels(folder, wires, 8)
+            shrink = total / (total + 8.4)
+            expected = 0.2 + (nodes[40] - 0.2) * shrink
+            self.assertAlmostEqual(levels[640], expected, places=12)
+
+            # 4.2 Ohm in the link of node 40 lifts every node above it, and node 40 by half
+            wires["feed_VREFH_gain8"] = 0.0
+            wires["link_coarse40"] = 4.2
+            levels, _ = model.string_levels(folder, wires, 8)
+            current_wired = 0.8 / (total + 4.2)
+            self.assertAlmostEqual(levels[640], 0.2 + current_wired * (10 + 40 * 420 + 2.1), places=12)
+            self.assertAlmostEqual(levels[656], 0.2 + current_wired * (10 + 41 * 420 + 4.2), places=12)
+
+    def test_garbled_sweep_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            self.write_sweep(folder, 420.0, self.wires())
+            text = (folder / "string_taps.txt").read_text().splitlines()
+            (folder / "string_taps.txt").write_text("\n".join(text[:-1]) + "\n")
+            with self.assertRaises(model.BenchError):
+                model.string_levels(folder, self.wires(), 8)
+
+    def test_garbled_wire_list_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "x.wires"
+            path.write_text("link_coarse1 0.18 0.22\nlink_coarse2 0.18\n")
+            with self.assertRaises(model.BenchError):
+                model.read_wires(path)
+            with self.assertRaises(model.BenchError):
+                model.read_wires(Path(folder) / "none.wires")
+
+
+class Helpers(unittest.TestCase):
+    def test_cap_ratio_from_the_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cells.spice"
+            path.write_text(".subckt konlad_frontend VDD VSS\nxcin TOPP in cap_cmim w=20u l=20u\n"
+                            "xcg TOPP gain cap_cmim w=2u l=2u\n.ends\n")
+            # (4 * 1.5 + 8 * 0.04) / (400 * 1.5 + 80 * 0.04) fF
+            self.assertAlmostEqual(model.cap_ratio(path), 6.32 / 603.2, places=9)
+            path.write_text(".subckt konlad_frontend VDD VSS\nxcin TOPP in cap_cmim w=20u l=20u\n.ends\n")
+            with self.assertRaises(model.BenchError):
+                model.cap_ratio(path)
+
+    def test_code_difference_in_both_orders(self):
+        self.assertEqual(model.code_difference([3, 130, 255], [3, 128, 256]), 2)
+        self.assertEqual(model.code_difference([3, 128, 256], [3, 130, 255]), 2)
+        with self.assertRaises(model.BenchError):
+            model.code_difference([3, 130], [3, 130, 255])
+        with self.assertRaises(model.BenchError):
+            model.code_difference([], [])
+
+
+if __name__ == "__main__":
+    unittest.main()
