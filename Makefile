@@ -11,14 +11,17 @@ RTL_BENCHES := konlad_sar_tb konlad_sar_reset_tb
 
 all: rtl
 
-# Logic for d_cosim and the trim computation
-rtl: $(RTL_BUILD)/konlad_sar.vvp $(RTL_BUILD)/konlad_trim.vvp
+# Logic for d_cosim, the trim computation and the real-number model
+rtl: $(RTL_BUILD)/konlad_sar.vvp $(RTL_BUILD)/konlad_trim.vvp $(RTL_BUILD)/konlad_model_run.vvp
 
 $(RTL_BUILD)/konlad_sar.vvp: rtl/konlad_sar_cosim.sv rtl/konlad_sar.sv | $(RTL_BUILD)
 	$(IVERILOG) -s konlad_sar_cosim -o $@ $^
 
 $(RTL_BUILD)/konlad_trim.vvp: rtl/konlad_trim.sv | $(RTL_BUILD)
 	$(IVERILOG) -s konlad_trim -o $@ $^
+
+$(RTL_BUILD)/konlad_model_run.vvp: benches/konlad_model_run.sv model/konlad_model.sv rtl/konlad_sar.sv | $(RTL_BUILD)
+	$(IVERILOG) -s konlad_model_run -o $@ $^
 
 $(RTL_BUILD)/%_tb.vvp: rtl/konlad_sar.sv tests/rtl/%_tb.sv | $(RTL_BUILD)
 	$(IVERILOG) -s $*_tb -o $@ $^
@@ -88,6 +91,35 @@ crossings: rtl
 	    -j $$(nproc) --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1; \
 	    status=$$?; cat $(BUILD)/crossings.log; exit $$status
 	cat $(BUILD)/crossings/spec/table.md
+
+# Stock OpenROAD flow on the SAR logic, in build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
+# Datasheet table and curves, from the spec folder of a whole sign-off run
+# matplotlib stays out of the system Python, so the plots run in a venv of their own under build/.
+DOC_RUN ?= $(BUILD)/signoff/konlad/spec
+PLOT_VENV := $(BUILD)/plot-venv
+LINEARITY_NOTE ?= signoff run signoff/konlad.toml, linearity bench at tt without mismatch, real-number model with the extracted string
+SPECTRUM_NOTE ?= signoff run signoff/konlad.toml, spectrum bench at tt, real-number model with the extracted string
+
+.PHONY: datasheet datasheet-table plots
+datasheet: datasheet-table plots
+
+datasheet-table:
+	$(PYTHON) doc/electrical_table.py doc/electrical_table.rst --table $(DOC_RUN)/table.md
+
+$(PLOT_VENV)/installed:
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib
+	touch $@
+
+plots: $(PLOT_VENV)/installed
+	$(PLOT_VENV)/bin/python doc/plots.py linearity $(DOC_RUN)/linearity/tt/linearity.txt doc/plots/konlad_linearity.png \
+	    --note "$(LINEARITY_NOTE)"
+	$(PLOT_VENV)/bin/python doc/plots.py spectrum $(DOC_RUN)/spectrum/tt/spectrum.txt doc/plots/konlad_spectrum.png \
+	    --note "$(SPECTRUM_NOTE)"
 
 test: test-rtl test-python rules signoff
 

@@ -211,3 +211,25 @@ their coupling added straight to the capacitance that the fine string charges. T
 string's tracks are now spaced at 1 um, and the selector's gate lines get channels of their
 own away from the selector nodes. The drawn string then settled in 638 ns with every
 coupling kept (settling bench, signoff run of signoff/string.toml during layout).
+
+Model strings passed to a case statement
+----------------------------------------
+
+The first model run ignored its parameter file: an unknown name and a file with 1000 levels
+both gave codes without an error, and the model ran ideal. Icarus compiles a ``case`` on a
+``string`` variable but never matches it, and ``$finish(1)`` leaves the exit status at zero.
+The parameter names are now read into a packed vector and compared one by one, every error
+stops the run with ``$fatal``, and tests/test_model.py feeds a file with too few levels, an
+unknown name and a garbled level, each of which must fail.
+
+Noise swamped the code-density DNL
+----------------------------------
+
+The first linearity run at tt, without mismatch, gave a worst DNL of 0.45 LSB against the
+0.05 LSB it gives now. The model carries 0.18 LSB rms of comparator and kT/C noise, and with
+20 conversions a code the count in each code scatters by about 0.12 LSB, so the worst of 1022
+codes came close to the limit from counting alone. DNL and INL are static figures, taken
+where each code is as likely as the next, and reaching 0.05 LSB of scatter with this noise
+would take about 100 conversions an LSB. The linearity ramp therefore runs the model with
+its noise at zero, and the bench prints noise_lsb beside the figures. The agreement and
+spectrum benches keep the noise.
