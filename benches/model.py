@@ -208,9 +208,11 @@ def parameters(corner, blocks, words):
     levels, (va, vb, vrefl) = string_levels(folder, read_wires(), words[1])
     _, dac = blocks["dac"]
     _, offset = blocks["offset"]
-    _, noise = blocks["noise"]
-    chain = figure(noise, "input_noise_uv", "noise") / math.sqrt(2) * 1e-6
-    ktc = figure(noise, "ktc_uv", "noise") * 1e-6
+    chain = ktc = 0.0
+    if "noise" in blocks:
+        _, noise = blocks["noise"]
+        chain = figure(noise, "input_noise_uv", "noise") / math.sqrt(2) * 1e-6
+        ktc = figure(noise, "ktc_uv", "noise") * 1e-6
     values = {
         "vrefl": vrefl,
         "vrefh": corner.vrefh,
@@ -265,23 +267,24 @@ def block_runs(corner, pool, names=tuple(BLOCKS)):
 def print_parameters(corner, values):
     print(f"dac_tau_ns = {values['tau'] * 1e9:.4g}")
     print(f"offset_uv = {values['offset'] * 1e6:.4g}")
-    print(f"noise_lsb = {math.hypot(values['sample_noise'], values['decision_noise']) / corner.lsb:.4g}")
+    noise = math.hypot(values['sample_noise'], values['decision_noise'])
+    if noise > 0:
+        print(f"noise_lsb = {noise / corner.lsb:.4g}")
     print(f"cap_ratio = {values['cap_ratio']:.5g}")
 
 
 # Commands
 
 def command_linearity(corner, arguments, pool):
-    # DNL and INL are static figures, taken where each code is as likely as the next. The noise
-    # is set to zero for the ramp, because 20 conversions a code would turn 0.18 LSB of noise into
-    # about 0.4 LSB of scatter in the worst code width. noise_lsb is printed beside them.
+    # DNL and INL are static figures, taken where each code is as likely as the next, so the
+    # ramp runs without noise. With the 0.18 LSB of noise that the model carries at tt, 20
+    # conversions a code would scatter the worst code width by about 0.4 LSB.
     words = adc.read_words(arguments.words)
-    blocks = {name: future.result() for name, future in block_runs(corner, pool).items()}
+    blocks = {name: future.result() for name, future in block_runs(corner, pool, ("string", "dac", "offset")).items()}
     values, levels = parameters(corner, blocks, words)
-    quiet = dict(values, decision_noise=0.0, sample_noise=0.0)
     step = corner.lsb / RAMP_STEPS_PER_LSB
     low, high = corner.vrefl - 2 * corner.lsb, corner.vrefh + 2 * corner.lsb
-    codes = run_model(corner, "model_ramp", parameter_text(quiet, levels), transfer.ramp_inputs(low, high, step), words)
+    codes = run_model(corner, "model_ramp", parameter_text(values, levels), transfer.ramp_inputs(low, high, step), words)
     dnl, inl, missing = transfer.linearity(codes, low, step, corner.lsb)
     dnl_codes, inl_codes = transfer.profile(codes, low, step, corner.lsb)
     rows = [f"{code} {dnl_codes[code - 1]:.5f} {inl_codes[code - 1]:.5f}" for code in range(1, 1023)]
@@ -334,7 +337,7 @@ def code_difference(modelled, transistors):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("command", choices=("linearity", "agreement", "spectrum"))
-    parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 1) * 3 // 4), help="runs at once")
+    parser.add_argument("--jobs", type=int, default=max(1, adc.cores() * 3 // 4), help="runs at once")
     parser.add_argument("--words", default=str(adc.WORDS_FILE))
     arguments = parser.parse_args(argv)
     begin = time.monotonic()
