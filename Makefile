@@ -103,12 +103,16 @@ DOC_RUN ?= $(BUILD)/signoff/konlad/spec
 PLOT_VENV := $(BUILD)/plot-venv
 LINEARITY_NOTE ?= signoff run signoff/konlad.toml, linearity bench at tt without mismatch, real-number model with the extracted string
 SPECTRUM_NOTE ?= signoff run signoff/konlad.toml, spectrum bench at tt, real-number model with the extracted string
+# the mismatch sample with the worst INL in the run, and its note
+WORST_SAMPLE ?= ff_hot_sample_18
+WORST_NOTE ?= signoff run signoff/konlad.toml, linearity bench at $(WORST_SAMPLE), real-number model with the extracted string
 
 .PHONY: datasheet datasheet-table plots
 datasheet: datasheet-table plots
 
 datasheet-table:
 	$(PYTHON) doc/electrical_table.py doc/electrical_table.rst --table $(DOC_RUN)/table.md
+	$(PYTHON) doc/trim_table.py $(DOC_RUN)/trim_steps/tt/trim_steps.txt doc/trim_table.rst
 
 $(PLOT_VENV)/installed:
 	$(PYTHON) -m venv $(PLOT_VENV)
@@ -118,6 +122,8 @@ $(PLOT_VENV)/installed:
 plots: $(PLOT_VENV)/installed
 	$(PLOT_VENV)/bin/python doc/plots.py linearity $(DOC_RUN)/linearity/tt/linearity.txt doc/plots/konlad_linearity.png \
 	    --note "$(LINEARITY_NOTE)"
+	$(PLOT_VENV)/bin/python doc/plots.py linearity $(DOC_RUN)/linearity/$(WORST_SAMPLE)/linearity.txt \
+	    doc/plots/konlad_linearity_worst.png --note "$(WORST_NOTE)"
 	$(PLOT_VENV)/bin/python doc/plots.py spectrum $(DOC_RUN)/spectrum/tt/spectrum.txt doc/plots/konlad_spectrum.png \
 	    --note "$(SPECTRUM_NOTE)"
 

@@ -230,6 +230,20 @@ The first linearity run at tt, without mismatch, gave a worst DNL of 0.45 LSB ag
 20 conversions a code the count in each code scatters by about 0.12 LSB, so the worst of 1022
 codes came close to the limit from counting alone. DNL and INL are static figures, taken
 where each code is as likely as the next, and reaching 0.05 LSB of scatter with this noise
-would take about 100 conversions an LSB. The linearity ramp therefore runs the model with
-its noise at zero, and the bench prints noise_lsb beside the figures. The agreement and
-spectrum benches keep the noise.
+would take about 100 conversions an LSB. The linearity ramp therefore runs the model
+without noise, and the linearity bench makes no noise block run. The agreement and spectrum
+benches keep the noise and print it as noise_lsb.
+
+Noise bench operating point at ss_cold
+--------------------------------------
+
+In the first CI run of the linearity bench, which then fed the model's noise from the noise
+deck in every mismatch sample, noise_lsb read up to 9.9 LSB at ss_cold. The noise deck's
+operating point fails to converge at ss_cold, and ngspice falls back to a transient
+operating point, in which the 1 GH inductors that hold the floating plates at VCM never
+settle. In some mismatch samples the chain then sits far from its bias and its gain at
+10 kHz drops from about 1200 to 0.09. The nominal ss_cold run also takes the fallback
+(chain gain 1163, against 1290 to 1435 from the comparator bench's transient). A nodeset on
+the plates and stage outputs did not help, and neither did removing the latch or the second
+front end, so the CMFB loops are the likely cause. The linearity bench no longer uses the
+noise deck, the noise row runs without mismatch, and the fault stays open in the pending list.
