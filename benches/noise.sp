@@ -69,6 +69,11 @@ cwire_2n stage2_n 0 6f
 cwire_3p stage3_p 0 6f
 cwire_3n stage3_n 0 6f
 
+* A 1 TOhm shunt on every node lets the operating point converge at ss_cold. Without it
+* ngspice falls back to a transient operating point, in which the plate-holding inductors
+* never settle. It moves the tt and ff_hot figures by under 0.01 %.
+.options rshunt=1e12
+
 .control
 op
 let kelvin = v(temperature) + 273.15

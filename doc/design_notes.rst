@@ -239,11 +239,14 @@ Noise bench operating point at ss_cold
 
 In the first CI run of the linearity bench, which then fed the model's noise from the noise
 deck in every mismatch sample, noise_lsb read up to 9.9 LSB at ss_cold. The noise deck's
-operating point fails to converge at ss_cold, and ngspice falls back to a transient
+operating point did not converge at ss_cold, and ngspice fell back to a transient
 operating point, in which the 1 GH inductors that hold the floating plates at VCM never
-settle. In some mismatch samples the chain then sits far from its bias and its gain at
-10 kHz drops from about 1200 to 0.09. The nominal ss_cold run also takes the fallback
-(chain gain 1163, against 1290 to 1435 from the comparator bench's transient). A nodeset on
-the plates and stage outputs did not help, and neither did removing the latch or the second
-front end, so the CMFB loops are the likely cause. The linearity bench no longer uses the
-noise deck, the noise row runs without mismatch, and the fault stays open in the pending list.
+settle. In some mismatch samples the chain then sat far from its bias and its gain at
+10 kHz dropped from about 1300 to 0.09. The nominal ss_cold run took the fallback too, with a
+chain gain of 1163 against 1290 to 1435 in the comparator bench's transient. A nodeset on the
+plates and stage outputs did not help, and neither did removing the latch or the second front
+end. A shunt of 1 TOhm on every node (``.options rshunt=1e12``) lets the operating point
+converge at every corner and sample. It moved the tt and ff_hot figures by under 0.01 %, and
+at ss_cold the chain gain is now 1293 and the noise 102.0 uV (104.3 uV before). Over 20
+mismatch samples the noise is 121 to 124, 101 to 103 and 145 to 148 uV at tt, ss_cold and
+ff_hot (signoff sim). The linearity bench needs no noise and makes no noise block run.
