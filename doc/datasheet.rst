@@ -204,8 +204,8 @@ production trim words.
    the INL the wire resistance of the row turns and the leakage bow.
 
 The ramp runs the model without noise, because DNL and INL are static figures. The model
-carries 0.18 LSB rms of comparator and kT/C noise at tt (0.16 LSB at ss_cold and 0.22 LSB at
-ff_hot, from the noise estimate, see Open items).
+carries 0.18 LSB rms of comparator and kT/C noise at tt, 0.15 LSB at ss_cold and 0.22 LSB at
+ff_hot, from the .noise estimate of the preamp chain and the kT/C of the top plates.
 
 Dynamic performance
 -------------------
@@ -343,10 +343,8 @@ OpenROAD-flow-scripts platform ihp-sg13g2 with the kit's standard cells.
 Open items
 ----------
 
-The preamp chain's input noise, estimated from .noise, is 122, 104 and 146 uV rms at tt,
-ss_cold and ff_hot against a 100 uV goal, so that stretch goal is missed. The ss_cold noise
-estimate rests on an operating point that ngspice finds only by its transient fallback and
-is uncertain. The DAC time constant at ss_cold is 68 to 76 ns against a 60 ns budget,
+The preamp chain's input noise, estimated from .noise, is 122, 102 and 146 uV rms at tt,
+ss_cold and ff_hot against a 100 uV goal, so that stretch goal is missed. The DAC time constant at ss_cold is 68 to 76 ns against a 60 ns budget,
 while the string settles within its 700 ns limit. The full list, with the layout and
 simulator items, is signoff/pending.
 

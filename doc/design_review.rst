@@ -12,7 +12,10 @@ and every bench that uses it simulates its extracted netlist (Magic's extraction
 device's fingers joined and the couplings off the DAC path moved to ground). Runs named
 ``signoff sim`` were made while the blocks were designed, on 2026-12-25. Runs named CI come
 from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a clean clone of
-commit 4c21275.
+commit 4c21275, except the rows of the real-number model, the logic and the trim steps, which
+come from the CI run of 2026-12-25 on commit 9c8e70b (the first with the model). Model
+figures come from the real-number model fed by block runs of the extracted string and the
+schematic comparator at the same corner and sample.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +59,9 @@ commit 4c21275.
      - Blocks inl
      - Coarse unit 6 x 9.5 um (57 um2 of body, about 0.21 % sigma).
      - Worst coarse endpoint INL of 20 mismatch samples on the extracted string, in the
-       table below. Row string_coarse_inl in CI: met, worst 0.357 LSB over 20 samples.
+       table below. Row string_coarse_inl in CI: met, worst 0.357 LSB over 20 samples. Row
+       inl in CI (model, 20 samples at each corner): met, worst 0.355, 0.381 and 0.520 LSB at
+       tt, ss_cold and ff_hot.
    * - RF5
      - Gain 6 a stage with the coupling dividers gives a chain gain of 115 to 146, and the
        unstored latch offset is 270 uV at the input.
@@ -71,9 +76,12 @@ commit 4c21275.
      - One-hot trees (the whole converter has 580 MOSFETs). The trim bench locates each
        transition with one conversion and steps only 1 LSB either side. The extracted string
        is reduced for simulation (design notes).
-     - The CI run took 23.3 minutes of wall time and 149 minutes of CPU on 8 cores (bench
-       wall times in the README). One conversion with its power-up costs about 80 s of CPU at
-       tt on the extracted string (the CI run's convert decks rerun alone).
+     - The CI run on 9c8e70b, with the model, agreement, logic and flow benches, took 27.2
+       minutes of wall time and 192 minutes of CPU on 8 cores. The whole-converter decks then
+       moved to KLU, which gave the same codes with 6 to 16 % less CPU, and the comparator
+       bench's step was capped at 20 ns. The CPU and the wall time on two cores are in the
+       README. One conversion with its power-up costs about 60 s of CPU at tt on the
+       extracted string.
    * - RF7
      - With the Cin plate precharged to VCM in cycle 1, the top plate is kicked by up to
        0.36 V half a cycle before AZ opens, leaving 1 to 4 LSB at ss_cold.
@@ -97,7 +105,8 @@ commit 4c21275.
      - Offset sub-ladder of 32 rppd units of 0.5 x 15 um (about 250 kOhm), with the kick
        2.3 us ahead of AZ (RF7).
      - comparator bench prints VA's deviation when AZ falls: 1.7 to 2.2 uV at ss_cold and
-       21 to 23 uV at ff_hot over 20 samples (signoff sim), under 0.03 LSB.
+       21 to 23 uV at ff_hot over 20 samples (signoff sim), under 0.03 LSB. Row
+       model_agreement in CI: met, 1 LSB at every corner (on the limit, see the datasheet).
    * - RF10
      - The settling bench loaded the top plates with a stand-in for an older, smaller preamp
        pair. With the real comparator the worst step took 717 ns at ss_cold.
@@ -138,8 +147,9 @@ commit 4c21275.
      - The stretch row read optimistic
      - The noise bench multiplies the open-chain estimate by the square root of 2 and prints
        the kT/C noise of the two top plates beside it.
-     - noise bench (signoff sim): 122, 104 and 146 uV rms at tt, ss_cold and ff_hot, kT/C
-       74, 62 and 87 uV. The stretch row preamp_noise is missed and listed.
+     - noise bench (signoff sim): 122, 102 and 146 uV rms at tt, ss_cold and ff_hot, kT/C
+       74, 62 and 87 uV, with the operating point converged at ss_cold (design notes). The
+       stretch row preamp_noise is missed and listed.
    * - RF14
      - The comparator bench drove VDAC from 10 kOhm and from 400 kOhm with 150 fF, faster
        than the built DAC at ss_cold.
@@ -156,8 +166,7 @@ commit 4c21275.
      - The production procedure converts each step eight times. The noiseless trim bench
        keeps one conversion a step.
      - Trim cases with eight conversions a step at 0.16 and 0.25 LSB rms of input noise
-       (tests/cases/trim) pass in make test. The datasheet that states the procedure is not
-       written yet.
+       (tests/cases/trim) pass in make test. The datasheet states the procedure (Trim).
    * - R2-1
      - One LSB is about 27 Ohm of coarse string, so a 14 Ohm row turn adds 0.5 LSB at
        code 256, and a capacitance-only extraction hides it.
@@ -166,6 +175,9 @@ commit 4c21275.
        script sums every string-current path from the drawn geometry at the kit's maximum
        sheet and via resistance, and writes them for the model.
      - Row string_wire_drop in CI (signoff/string.toml): met, 0.040 LSB (0.785 Ohm on the VREFH feed to gain word 0).
+       The model adds every path's maximum resistance to the string levels (benches/model.py,
+       with known-answer tests in tests/test_model.py); at tt this moves the levels by -0.067
+       to +0.008 LSB.
    * - R2-2
      - Read literally, a conversion started from idle could begin in cycle 2 and give AZ
        a third of its time after a full-scale input step.
