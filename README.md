@@ -99,17 +99,22 @@ sharing the 8 cores among them:
 
 The machine must provide ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog with
 its simulation library, KLayout with its Python module (named by `$PYTHON_EXE`), Magic
-and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that
+and netgen, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (platform
+ihp-sg13g2), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that
 this project needs and does not ship. `.ci/run` installs the remaining Debian packages
-(make, python3) and checks that the rest is there. No Python package beyond the standard
-library and the KLayout module is used.
+(make, python3) and checks that the rest is there. The tests and sign-off use no Python
+package beyond the standard library and the KLayout module. Only `make datasheet`, which
+draws the datasheet's plots, installs matplotlib from PyPI into a venv under build/.
 
 ```
 make signoff    # builds the logic, draws and extracts the string, runs signoff run on every configuration in signoff/
 make test       # the RTL tests, the trim cases, the script tests and the layout rule measurement, then sign-off
 ```
 
-`make trim` reruns the trim bench at tt and rewrites trim/words. `make crossings` runs the
+`make trim` reruns the trim bench at tt and rewrites trim/words. `make datasheet` writes the
+datasheet's electrical and trim tables and its plots from the spec folder of a sign-off run
+(build/signoff/konlad/spec, or `DOC_RUN=...`). `make flow` runs the OpenROAD flow on the
+logic alone. `make crossings` runs the
 shortest bench of every block at three crossings of the corners, outside CI. `signoff sim
 signoff/konlad.toml BENCH --corner tt` runs one bench at one corner.
 
