@@ -201,11 +201,12 @@ FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) 
 
 # Solver options, tried in turn on a time step too small
 # On the reduced extraction of the string, about one whole-converter run in forty stops with a
-# time step too small at a clock edge under either set. In two CI runs each run that stopped
-# under one set ran through under the other, so a run that stops so is run again with the
-# tighter set. Both logs are kept, and a run that stops under both fails.
-# KLU gave the same codes as the default solver at every corner with 6 to 16 % less CPU.
-SOLVER_OPTIONS = ("method=gear reltol=1e-4 klu", "method=gear reltol=1e-4 klu abstol=1e-13 gmin=1e-15")
+# time step too small at a clock edge. A run that stopped under one set has so far run through
+# under another, so a run that stops so is run again with the next set. Every log is kept,
+# and a run that stops under all four fails. KLU saves 6 to 16 % of CPU with the same codes,
+# but it stopped far more often in CI, so it comes last.
+SOLVER_OPTIONS = ("method=gear reltol=1e-4", "method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15",
+                  "method=gear reltol=1e-4 klu", "method=gear reltol=1e-4 klu abstol=1e-13 gmin=1e-15")
 TIMESTEP = re.compile(r"timestep too small", re.I)
 
 
@@ -245,8 +246,13 @@ def run_many(corner, jobs, workers):
         return {name: future.result()[0] for name, future in futures.items()}
 
 
-def split(items, parts):
-    size = -(-len(items) // parts)
+# Conversions in one ngspice run
+# Every run holds at most two, whatever the core count, so that the same decks run on every
+# machine and a run that stops on its time step costs little to run again.
+RUN_CONVERSIONS = 2
+
+
+def split(items, size=RUN_CONVERSIONS):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
@@ -302,7 +308,7 @@ def measure_transitions(corner, words, workers, extra=()):
     centres = {side: locate(corner, (side, code)) for side, code in zip(("low", "high"), found)}
     levels = {side: sweep_levels(corner, centre) for side, centre in centres.items()}
     flat = [(side, level) for side in ("low", "high") for level in levels[side]]
-    chunks = split(flat, max(1, workers - len(extra)))
+    chunks = split(flat)
     jobs = [(f"sweep_{words[0]}_{words[1]}_{index}", [level for _, level in chunk], words) for index, chunk in enumerate(chunks)]
     results = run_many(corner, jobs + list(extra), workers)
     codes_by_side = {"low": [], "high": []}
@@ -318,7 +324,7 @@ def trim(corner, workers):
     before, _ = measure_transitions(corner, nominal, workers)
     words = (int(before["offset_word"]), int(before["gain_word"]))
     inputs = [corner.level(code) for code in DC_CODES]
-    dc_jobs = [(f"dc_{index}", chunk, words) for index, chunk in enumerate(split(inputs, 2))]
+    dc_jobs = [(f"dc_{index}", chunk, words) for index, chunk in enumerate(split(inputs))]
     after, results = measure_transitions(corner, words, workers, extra=dc_jobs)
     found = [code for name, _, _ in dc_jobs for code in results[name]]
     return words, before, after, found
@@ -349,7 +355,7 @@ def command_convert(corner, arguments):
     words = read_words(arguments.words)
     targets = arguments.codes or DC_CODES
     inputs = [corner.level(code) for code in targets]
-    jobs = [(f"convert_{index}", chunk, words) for index, chunk in enumerate(split(inputs, arguments.jobs))]
+    jobs = [(f"convert_{index}", chunk, words) for index, chunk in enumerate(split(inputs))]
     results = run_many(corner, jobs, arguments.jobs)
     found = [code for name, _, _ in jobs for code in results[name]]
     for ideal, code in zip(targets, found):

@@ -313,8 +313,7 @@ def command_spectrum(corner, arguments, pool):
 def command_agreement(corner, arguments, pool):
     words = adc.read_words(arguments.words)
     inputs = [corner.level(code) for code in adc.DC_CODES]
-    # The block runs take a few seconds each, so they share one worker beside the conversions
-    chunks = adc.split(inputs, max(1, arguments.jobs - 1))
+    chunks = adc.split(inputs)
     converting = {f"convert_{index}": pool.submit(adc.simulate, corner, f"convert_{index}", chunk, words)
                   for index, chunk in enumerate(chunks)}
     blocks = {name: future.result() for name, future in block_runs(corner, pool).items()}

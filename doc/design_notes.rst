@@ -201,6 +201,16 @@ had run through with the default values. No single node behind it was found. A r
 stops with a time step too small is now run once more with the tighter values, both logs are
 kept in its folder, and a run that stops under both fails the bench.
 
+KLU made it worse. With ``.options klu`` first in the list, which saved 6 to 16 % of CPU on
+two conversions with the same codes, three runs of a CI run on two cores stopped under both
+KLU sets (a trim sweep at tt after 8 conversions, and the same eight-input deck of the
+convert and agreement benches at ss_cold at 55.4 us, on node VREFH), and one run of a CI run
+on six cores (three inputs of the agreement bench at ss_cold). The eight-input ss_cold deck
+ran through with the default solver under both sets. The run length also followed the core
+count, so different machines ran different decks. Every run now holds at most two
+conversions whatever the core count, the default solver comes first with its two sets, and
+the two KLU sets follow as a last resort.
+
 Selector gate lines beside the fine taps
 ----------------------------------------
 

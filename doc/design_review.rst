@@ -77,11 +77,10 @@ schematic comparator at the same corner and sample.
        transition with one conversion and steps only 1 LSB either side. The extracted string
        is reduced for simulation (design notes).
      - The CI run on 9c8e70b, with the model, agreement, logic and flow benches, took 27.2
-       minutes of wall time and 192 minutes of CPU on 8 cores. The whole-converter decks then
-       moved to KLU, which gave the same codes with 6 to 16 % less CPU, and the comparator
-       bench's step was capped at 20 ns. The CPU and the wall time on two cores are in the
-       README. One conversion with its power-up costs about 60 s of CPU at tt on the
-       extracted string.
+       minutes of wall time and 192 minutes of CPU on 8 cores. The comparator bench's step
+       was then capped at 20 ns, and every whole-converter run holds at most two conversions
+       (design notes, time step too small). The final figures are in the README. One
+       conversion with its power-up costs about 60 s of CPU at tt on the extracted string.
    * - RF7
      - With the Cin plate precharged to VCM in cycle 1, the top plate is kicked by up to
        0.36 V half a cycle before AZ opens, leaving 1 to 4 LSB at ss_cold.

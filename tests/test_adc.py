@@ -218,18 +218,24 @@ class Retry(unittest.TestCase):
             finally:
                 adc.subprocess.run, adc.LOGIC = saved
 
-    def test_timestep_runs_again_with_the_tighter_set(self):
+    def test_timestep_runs_again_with_the_next_set(self):
         found, calls = self.run_with(["doAnalyses: TRAN:  Timestep too small; time = 1e-05\n", "good"])
         self.assertEqual(found, [2])
-        self.assertEqual(calls, [f".options {options}" for options in adc.SOLVER_OPTIONS])
+        self.assertEqual(calls, [f".options {options}" for options in adc.SOLVER_OPTIONS[:2]])
+
+    def test_third_set_after_two_stops(self):
+        stop = "doAnalyses: TRAN:  Timestep too small; time = 5.5e-05\n"
+        found, calls = self.run_with([stop, stop, "good"])
+        self.assertEqual(found, [2])
+        self.assertEqual(calls, [f".options {options}" for options in adc.SOLVER_OPTIONS[:3]])
 
     def test_first_run_good_needs_no_second(self):
         found, calls = self.run_with(["good"])
         self.assertEqual((found, len(calls)), ([2], 1))
 
-    def test_timestep_under_both_fails(self):
+    def test_timestep_under_every_set_fails(self):
         with self.assertRaises(adc.BenchError):
-            self.run_with(["Timestep too small\n", "Timestep too small\n"])
+            self.run_with(["Timestep too small\n"] * len(adc.SOLVER_OPTIONS))
 
     def test_other_error_fails_at_once(self):
         with self.assertRaises(adc.BenchError):
