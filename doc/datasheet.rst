@@ -224,7 +224,7 @@ largest other bin from bin 1 to Nyquist, DC left out.
    * - tt
      - 84.0
    * - ss_cold
-     - 84.0
+     - 84.2
    * - ff_hot
      - 84.6
 
@@ -352,6 +352,6 @@ Sources
 -------
 
 Unless a row says otherwise, every figure comes from the CI run of 2026-12-25 on a clean
-clone of commit 9c8e70b (``make test``, which runs ``signoff run`` on signoff/konlad.toml
+clone of commit aa7f190 (``make test``, which runs ``signoff run`` on signoff/konlad.toml
 and signoff/string.toml). Both configurations ended with SIGNOFF PASS. The electrical and
 trim tables and the plots are generated from that run's spec folder by ``make datasheet``.
