@@ -115,6 +115,7 @@ def deck(corner, levels, words, supply_window=None, options=None):
         f"* Konlad whole converter at {corner.name}, {len(levels)} conversions",
         f".include {corner.header}",
         f".include {corner.netlist}",
+        (ROOT / "spice" / "konlad_bridges.sp").read_text(),
         (ROOT / "spice" / "konlad_comparator.sp").read_text(),
         (ROOT / "spice" / "konlad_adc.sp").read_text(),
         f".options {options}",

@@ -1,5 +1,5 @@
 * Konlad top level: string DAC, comparator chain and SAR logic
-* Included by the whole-converter decks; the leaf cells come from signoff's netlist.
+* Included by the whole-converter decks after spice/konlad_bridges.sp; the leaf cells come from signoff's netlist.
 
 .subckt konlad_adc VDD VSS VIN VREFH VREFL IBIAS CLK RST_N STCONV
 + TRIM_OFFSET3 TRIM_OFFSET2 TRIM_OFFSET1 TRIM_OFFSET0 TRIM_GAIN3 TRIM_GAIN2 TRIM_GAIN1 TRIM_GAIN0
@@ -36,9 +36,6 @@ aout [d_az d_sample d_conv d_col15 d_col14 d_col13 d_col12 d_col11 d_col10 d_col
 + GAIN_SEL2 GAIN_SEL1 GAIN_SEL0 OFFSET_CODE3 OFFSET_CODE2 OFFSET_CODE1 OFFSET_CODE0 DOUT9 DOUT8
 + DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 EOC ] konlad_logic_out
 
-* Bridge edges as a standard cell's, not the 1 ns default
-.model konlad_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model konlad_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 * ngspice folds the case of this path, so each run folder holds its own copy of the logic
-.model konlad_sar d_cosim simulation="ivlng" sim_args=["konlad_sar.vvp"]
+.model konlad_sar d_cosim simulation="ivlng" sim_args=["konlad_sar.vvp"] delay={logic_delay}
 .ends konlad_adc
