@@ -95,12 +95,40 @@ def ramp(value):
     return f"pwl(0 0 {RAMP:.12g} {value})"
 
 
+# Logic inputs
+# CLK, RST_N, STCONV and the trim words reach the logic as logic, from a d_source, so that
+# the registers see exact edge times. Bridged from analog sources, every clock edge became an
+# event at whatever time step first crossed the bridge threshold.
+STIMULUS = "stimulus.txt"
+XTRTOL = 7
+LOGIC_INPUTS = ("clk", "rst_n", "stconv", "to3", "to2", "to1", "to0", "tg3", "tg2", "tg1", "tg0")
+RESET_RELEASE = 200e-9
+
+
+def stimulus(count, words):
+    """d_source vectors for the logic inputs of count back-to-back conversions.
+
+    The clock starts high and falls at every half period, so that its falling edges are
+    at start_time() + k * PERIOD.
+    """
+    trim = bits(words[0]) + bits(words[1])
+    stop = read_time(count - 1) + PERIOD
+    changes = {0.0: {"clk": 1, "rst_n": 0, "stconv": 0}, RESET_RELEASE: {"rst_n": 1}, stconv_time(): {"stconv": 1}}
+    edge = 1
+    while edge * PERIOD / 2 < stop:
+        changes.setdefault(edge * PERIOD / 2, {})["clk"] = (edge + 1) % 2
+        edge += 1
+    state = dict(zip(LOGIC_INPUTS, [0, 0, 0] + trim))
+    lines = []
+    for moment in sorted(changes):
+        state.update(changes[moment])
+        lines.append(f"{moment:.15e} " + " ".join(f"{state[name]}s" for name in LOGIC_INPUTS))
+    return "\n".join(lines) + "\n"
+
+
 def deck(corner, levels, words, supply_window=None, options=None):
     """Deck text for back-to-back conversions of the given input voltages."""
     options = options or SOLVER_OPTIONS[0]
-    offset_bits, gain_bits = bits(words[0]), bits(words[1])
-    trim_sources = [f"vto{3 - index} to{3 - index} 0 {ramp(bit * corner.vdd)}" for index, bit in enumerate(offset_bits)]
-    trim_sources += [f"vtg{3 - index} tg{3 - index} 0 {ramp(bit * corner.vdd)}" for index, bit in enumerate(gain_bits)]
     stop = read_time(len(levels) - 1) + PERIOD / 4
     measures = []
     for index in range(len(levels)):
@@ -127,18 +155,20 @@ def deck(corner, levels, words, supply_window=None, options=None):
         f"vin vin_source 0 pwl({pwl_input(levels, corner.vrefl, corner.vrefh)})",
         "rin vin_source vin 1k",
         f"ibias vdd ibias {ramp('5u')}",
-        f"vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD / 2 - 1e-9:.12g} {PERIOD:.12g})",
-        "rclk clk_source clk 100",
-        "vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})",
-        f"vstconv stconv 0 pwl(0 0 {stconv_time():.12g} 0 {stconv_time() + 100e-12:.12g} {{vdd}})",
-        *trim_sources,
+        f"astimulus [{' '.join(LOGIC_INPUTS)}] konlad_stimulus",
+        f'.model konlad_stimulus d_source(input_file="{STIMULUS}")',
         "xadc vdd 0 vin vrefh vrefl ibias clk rst_n stconv to3 to2 to1 to0 tg3 tg2 tg1 tg0",
         "+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc konlad_adc",
         f".save {saves}",
         f".tran 2n {stop:.12g} 0 20n uic",
         ".control",
+        # XSPICE devices make ngspice cut the truncation tolerance trtol from 7 to 1 for the whole
+        # circuit. The converter's analog part needs no more than the default of 7, which saves
+        # about two fifths of the CPU with the same codes (design notes).
+        f"set xtrtol={XTRTOL}",
         "run",
         *measures,
+        "rusage time accept rejected",
         ".endc",
         ".end",
         "",
@@ -211,6 +241,37 @@ SOLVER_OPTIONS = ("method=gear reltol=1e-4", "method=gear reltol=1e-4 abstol=1e-
 TIMESTEP = re.compile(r"timestep too small", re.I)
 
 
+# Run statistics
+# Every run that finishes leaves the solver sets it needed and ngspice's own count of its CPU
+# and time points; each command prints them over its runs after its figures.
+RUNS = []
+USAGE = {"cpu_s": re.compile(r"^Total analysis time \(seconds\) = ([-+.\deE]+)\s*$", re.M),
+         "accepted": re.compile(r"^Accepted timepoints = (\d+)\s*$", re.M),
+         "rejected": re.compile(r"^Rejected timepoints = (\d+)\s*$", re.M)}
+
+
+def usage(text):
+    """CPU seconds and accepted and rejected time points from ngspice's rusage lines."""
+    found = {}
+    for key, pattern in USAGE.items():
+        match = pattern.search(text)
+        try:
+            found[key] = float(match[1])
+        except (TypeError, ValueError):
+            raise BenchError(f"the log has no readable rusage line for {key}") from None
+    return found
+
+
+def print_run_figures(runs=RUNS):
+    """Runs that needed a second solver set, and the CPU of the runs."""
+    if not runs:
+        raise BenchError("no whole-converter run finished")
+    print(f"solver_retries = {sum(1 for run in runs if run['retries'])}")
+    print(f"ngspice_cpu_s = {sum(run['cpu_s'] for run in runs):.1f}")
+    print(f"run_cpu_s_worst = {max(run['cpu_s'] for run in runs):.1f}")
+    print(f"rejected_points_worst = {max(run['rejected'] for run in runs):.0f}")
+
+
 def simulate(corner, name, levels, words, supply_window=None):
     """One ngspice run in its own folder; returns the codes and the measures."""
     folder = corner.folder / name
@@ -222,6 +283,7 @@ def simulate(corner, name, levels, words, supply_window=None):
     for attempt, options in enumerate(SOLVER_OPTIONS):
         stem = "run" if attempt == 0 else f"run_retry{attempt}"
         (folder / f"{stem}.sp").write_text(deck(corner, levels, words, supply_window, options))
+        (folder / STIMULUS).write_text(stimulus(len(levels), words))
         try:
             with open(folder / f"{stem}.log", "w") as log:
                 done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -237,7 +299,9 @@ def simulate(corner, name, levels, words, supply_window=None):
         print(f"{name}: the run with '{options}' stopped on its time step (log kept as {stem}.log), "
               f"so it runs again with '{SOLVER_OPTIONS[attempt + 1]}'", file=sys.stderr)
     measures = parse_measures(text)
-    return codes(measures, len(levels), corner.vdd), measures
+    found = codes(measures, len(levels), corner.vdd)
+    RUNS.append({"name": name, "retries": attempt, **usage(text)})
+    return found, measures
 
 
 def run_many(corner, jobs, workers):
@@ -344,6 +408,7 @@ def command_trim(corner, arguments):
     for ideal, code in zip(DC_CODES, found):
         print(f"input at code {ideal}: {code}")
     print(f"error_lsb = {error_lsb(found, DC_CODES)}")
+    print_run_figures()
     production = read_words(arguments.words)
     if production != words:
         print(f"trim: found words {words[0]} {words[1]}, {arguments.words} holds {production[0]} {production[1]}; "
@@ -362,6 +427,7 @@ def command_convert(corner, arguments):
     for ideal, code in zip(targets, found):
         print(f"input at code {ideal}: {code}")
     print(f"error_lsb = {error_lsb(found, targets)}")
+    print_run_figures()
     return 0
 
 
@@ -373,6 +439,7 @@ def command_supply(corner, arguments):
     if "idd_avg" not in measures:
         raise BenchError("the supply current was not measured")
     print(f"idd_ua = {-measures['idd_avg'] * 1e6:.4g}")
+    print_run_figures()
     return 0
 
 
@@ -397,6 +464,7 @@ def command_overrange(corner, arguments):
         after_codes.append(code)
     print(f"saturation_misses = {saturation_misses(rails, rail_codes)}")
     print(f"recovery_lsb = {error_lsb(after, after_codes)}")
+    print_run_figures()
     return 0
 
 

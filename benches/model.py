@@ -310,20 +310,80 @@ def command_spectrum(corner, arguments, pool):
     print(f"sfdr_db = {transfer.sfdr_db(codes, SINE_CYCLES):.4g}")
 
 
+# Agreement
+# The transistor inputs sit a quarter LSB either side of the model's own transitions, at both
+# ends of the range, at a fine-segment boundary (code 400 is the first tap of segment 25) and
+# at a coarse-row boundary (code 512). A pair whose transistor codes differ from the model's
+# shows a transition that is more than a quarter LSB away from the model's.
+BRACKET_CODES = (2, 400, 512, 1022)
+BRACKET_LSB = 0.25
+SEARCH_LSB = 4
+SEARCH_STEPS_PER_LSB = 200
+
+
+def search_inputs(corner, codes=BRACKET_CODES):
+    """A fine ramp around the ideal transition into each code."""
+    inputs = []
+    for code in codes:
+        ideal = corner.level(code - 0.5)
+        low, high = ideal - SEARCH_LSB * corner.lsb, ideal + SEARCH_LSB * corner.lsb
+        inputs += transfer.ramp_inputs(low, high, corner.lsb / SEARCH_STEPS_PER_LSB)
+    return inputs
+
+
+def model_transitions(inputs, codes, wanted=BRACKET_CODES):
+    """The input midway between the last code below each wanted code and the first at or above it."""
+    if not wanted or len(inputs) != len(codes) or len(inputs) % len(wanted):
+        raise BenchError(f"{len(codes)} model codes for {len(inputs)} search inputs and {len(wanted)} transitions")
+    size = len(inputs) // len(wanted)
+    found = []
+    for index, code in enumerate(wanted):
+        window = list(zip(inputs[index * size:(index + 1) * size], codes[index * size:(index + 1) * size]))
+        crossings = [position for position in range(1, size)
+                     if window[position - 1][1] < code <= window[position][1]]
+        if len(crossings) != 1 or window[0][1] >= code or window[-1][1] < code:
+            raise BenchError(f"the model has no single transition into code {code} within {SEARCH_LSB} LSB of the ideal")
+        position = crossings[0]
+        found.append((window[position - 1][0] + window[position][0]) / 2)
+    return found
+
+
+def bracket_pairs(corner, transitions):
+    return [[level - BRACKET_LSB * corner.lsb, level + BRACKET_LSB * corner.lsb] for level in transitions]
+
+
+def bracket_misses(modelled, transistors):
+    """Pairs in which any transistor code differs from the model's code."""
+    if not modelled or len(modelled) != len(transistors) or len(modelled) % 2:
+        raise BenchError(f"{len(modelled)} model codes for {len(transistors)} transistor codes")
+    return sum(modelled[index:index + 2] != transistors[index:index + 2] for index in range(0, len(modelled), 2))
+
+
 def command_agreement(corner, arguments, pool):
+    # The transistor runs are noiseless, so the model runs without noise too.
     words = adc.read_words(arguments.words)
-    inputs = [corner.level(code) for code in adc.DC_CODES]
-    chunks = adc.split(inputs)
-    converting = {f"convert_{index}": pool.submit(adc.simulate, corner, f"convert_{index}", chunk, words)
-                  for index, chunk in enumerate(chunks)}
-    blocks = {name: future.result() for name, future in block_runs(corner, pool).items()}
+    blocks = {name: future.result() for name, future in block_runs(corner, pool, ("string", "dac", "offset")).items()}
     values, levels = parameters(corner, blocks, words)
-    modelled = run_model(corner, "model_inputs", parameter_text(values, levels), inputs, words)
+    settings = parameter_text(values, levels)
+    searched = search_inputs(corner)
+    transitions = model_transitions(searched, run_model(corner, "model_search", settings, searched, words))
+    pairs = bracket_pairs(corner, transitions)
+    converting = {f"convert_{index}": pool.submit(adc.simulate, corner, f"convert_{index}", pair, words)
+                  for index, pair in enumerate(pairs)}
+    inputs = [level for pair in pairs for level in pair]
+    modelled = run_model(corner, "model_inputs", settings, inputs, words)
+    expected = [code + side for code in BRACKET_CODES for side in (-1, 0)]
+    if modelled != expected:
+        raise BenchError(f"the model gives {modelled} on its own brackets, not {expected}")
     transistors = [code for name in converting for code in converting[name].result()[0]]
     print_parameters(corner, values)
-    for ideal, model_code, code in zip(adc.DC_CODES, modelled, transistors):
-        print(f"input at code {ideal}: model {model_code}, transistors {code}")
+    for code, level in zip(BRACKET_CODES, transitions):
+        print(f"model transition into code {code}: {(level - corner.vrefl) / corner.lsb:.3f} LSB above VREFL")
+    for level, model_code, code in zip(inputs, modelled, transistors):
+        print(f"input at {(level - corner.vrefl) / corner.lsb:.3f} LSB: model {model_code}, transistors {code}")
     print(f"code_diff_lsb = {code_difference(modelled, transistors)}")
+    print(f"model_bracket_misses = {bracket_misses(modelled, transistors)}")
+    adc.print_run_figures()
 
 
 def code_difference(modelled, transistors):

@@ -211,6 +211,43 @@ count, so different machines ran different decks. Every run now holds at most tw
 conversions whatever the core count, the default solver comes first with its two sets, and
 the two KLU sets follow as a last resort.
 
+Time-step stops at the clock edges
+----------------------------------
+
+The retries above hid a class of stops rather than curing it. In a clean-clone CI run the
+convert deck at tt with codes 768 and 1020 stopped at 14.6157 us with "timestep = 2.5e-20:
+cause unrecorded", on every rerun, and a deck with VIN at 1.2 V, 0.6 V and 0 V stopped at
+34.6157 us under all four solver sets. Read from the deck that stopped, the last accepted time
+point lay 0.30 ns into the falling clock edge, with CLK at 0.84 V, and every step from there
+would have crossed the 0.6 V threshold of the logic's input bridge. No event was pending, no
+node voltage was out of place, and 1212 Newton iterations went into that one time point. The
+final step is delmin/8, so Newton failed at every step size down to delmin. The same deck ran
+through with reltol 0.99e-4, or with 101 Ohm in place of the clock's 100 Ohm, so the stop came
+from where the steps fell around the bridge crossing and not from a weak node.
+
+The cause is the clock entering the logic through an analog threshold. The input bridge is
+evaluated after every converged step, and the co-simulated logic is irreversible, so every
+clock edge became a logic event at whichever trial step first crossed VDD/2, with the
+rejected trials in between. CLK, RST_N, STCONV and the trim words now reach the logic as logic
+from a d_source with exact edge times (benches/adc.py writes its vector file into each run
+folder), and the latch takes its clock through an output bridge, which stands for the clock
+buffer. Only COMP still crosses a threshold into the logic. The deck that stopped now runs
+through under the first solver set with the same codes (768 and 1020), and so do the
+rail-input deck (codes 1023, 512 and 0) and the deck with codes 3 and 130 that had stopped at
+4.6157 us once ngspice's XSPICE truncation tolerance was raised (runs by hand on the
+extracted string at tt, 2026-12-25). Every whole-converter bench prints solver_retries, which
+a row of the project's own holds at 0 at every corner the bench runs at. The retry stays as a
+net and keeps every log.
+
+Truncation tolerance with XSPICE devices
+----------------------------------------
+
+With any XSPICE device in the circuit, ngspice cuts trtol from 7 to 1 for the whole circuit.
+Once the clock came in as logic, ``set xtrtol=7`` in the whole-converter decks restored the
+default for the analog part. On the extracted string at tt the four convert decks took 363 s
+of CPU in all with xtrtol=7 against about 146 s a deck before (91 s against 146 s for the deck
+with codes 768 and 1020), with the same eight codes, and reltol stays at 1e-4.
+
 Selector gate lines beside the fine taps
 ----------------------------------------
 

@@ -1,5 +1,8 @@
 * Konlad top level: string DAC, comparator chain and SAR logic
 * Included by the whole-converter decks after spice/konlad_bridges.sp; the leaf cells come from signoff's netlist.
+* CLK, RST_N, STCONV and the trim words are logic nodes, driven by the testbench as logic, so
+* that the SAR registers see exact edge times. The latch takes its clock through an output bridge,
+* which stands for the clock buffer, as the string takes its controls.
 
 .subckt konlad_adc VDD VSS VIN VREFH VREFL IBIAS CLK RST_N STCONV
 + TRIM_OFFSET3 TRIM_OFFSET2 TRIM_OFFSET1 TRIM_OFFSET0 TRIM_GAIN3 TRIM_GAIN2 TRIM_GAIN1 TRIM_GAIN0
@@ -12,12 +15,12 @@ xstring VDD VSS VREFH VREFL
 + GAIN_SEL1 GAIN_SEL0 OFFSET_CODE3 OFFSET_CODE2 OFFSET_CODE1 OFFSET_CODE0 VDAC VA VB VCM
 + konlad_string
 
-xcomparator VDD VSS VIN VDAC VREFL VA VB VCM IBIAS SAMPLE CONV AZ CLK COMP konlad_comparator
+xcomparator VDD VSS VIN VDAC VREFL VA VB VCM IBIAS SAMPLE CONV AZ LATCH_CLK COMP konlad_comparator
+aclock [CLK] [LATCH_CLK] konlad_logic_out
 
 * Logic by d_cosim: one input and one output vector, most significant bit first
-ain [CLK RST_N STCONV COMP TRIM_OFFSET3 TRIM_OFFSET2 TRIM_OFFSET1 TRIM_OFFSET0 TRIM_GAIN3 TRIM_GAIN2 TRIM_GAIN1 TRIM_GAIN0]
-+ [d_clk d_rst_n d_stconv d_comp d_trim_offset3 d_trim_offset2 d_trim_offset1 d_trim_offset0 d_trim_gain3 d_trim_gain2 d_trim_gain1 d_trim_gain0] konlad_logic_in
-asar [d_clk d_rst_n d_stconv d_comp d_trim_offset3 d_trim_offset2 d_trim_offset1 d_trim_offset0 d_trim_gain3 d_trim_gain2 d_trim_gain1 d_trim_gain0]
+ain [COMP] [d_comp] konlad_logic_in
+asar [CLK RST_N STCONV d_comp TRIM_OFFSET3 TRIM_OFFSET2 TRIM_OFFSET1 TRIM_OFFSET0 TRIM_GAIN3 TRIM_GAIN2 TRIM_GAIN1 TRIM_GAIN0]
 + [ d_az d_sample d_conv d_col15 d_col14 d_col13 d_col12 d_col11 d_col10 d_col9 d_col8 d_col7 d_col6
 + d_col5 d_col4 d_col3 d_col2 d_col1 d_col0 d_row3 d_row2 d_row1 d_row0 d_fine3 d_fine2 d_fine1
 + d_fine0 d_gain_sel15 d_gain_sel14 d_gain_sel13 d_gain_sel12 d_gain_sel11 d_gain_sel10 d_gain_sel9

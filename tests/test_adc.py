@@ -23,6 +23,9 @@ def measures_text(found, vdd=1.2):
     return "\n".join(text) + "\n"
 
 
+USAGE_TEXT = "Total analysis time (seconds) = 91.25\nAccepted timepoints = 9120\nRejected timepoints = 1804\n"
+
+
 def measures_for(found, vdd=1.2):
     """Measures as the deck prints them for a list of codes."""
     return adc.parse_measures(measures_text(found, vdd))
@@ -100,7 +103,8 @@ class Overrange(unittest.TestCase):
             words.write_text(".param trim_offset = 8\n.param trim_gain = 8\n")
             results = {"overrange_low": low, "overrange_high": high}
             out = io.StringIO()
-            with mock.patch.object(adc, "run_many", lambda corner, jobs, workers: {name: results[name] for name, _, _ in jobs}):
+            with mock.patch.object(adc, "run_many", lambda corner, jobs, workers: {name: results[name] for name, _, _ in jobs}), \
+                    mock.patch.object(adc, "print_run_figures", lambda: None):
                 with contextlib.redirect_stdout(out):
                     adc.command_overrange(corner(folder), adc.argparse.Namespace(words=str(words), jobs=2))
             return adc.parse_measures(out.getvalue())
@@ -124,7 +128,8 @@ class Overrange(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             words = Path(folder, "words")
             words.write_text(".param trim_offset = 8\n.param trim_gain = 8\n")
-            with mock.patch.object(adc, "run_many", record), mock.patch("sys.stdout"):
+            with mock.patch.object(adc, "run_many", record), mock.patch.object(adc, "print_run_figures", lambda: None), \
+                    mock.patch("sys.stdout"):
                 adc.command_overrange(here, adc.argparse.Namespace(words=str(words), jobs=2))
         self.assertEqual(seen["overrange_low"], [0.0, here.level(1020)])
         self.assertEqual(seen["overrange_high"], [1.2, here.level(3)])
@@ -198,6 +203,9 @@ class Deck(unittest.TestCase):
 class Retry(unittest.TestCase):
     """simulate() with ngspice replaced by a script of logs, one a call."""
 
+    def setUp(self):
+        adc.RUNS.clear()
+
     def run_with(self, logs):
         calls = []
 
@@ -207,7 +215,7 @@ class Retry(unittest.TestCase):
             stdout.write(logs[len(calls) - 1])
             return type("Done", (), {"returncode": 0})()
 
-        logs = [measures_text([2]) if log == "good" else log for log in logs]
+        logs = [measures_text([2]) + USAGE_TEXT if log == "good" else log for log in logs]
         with tempfile.TemporaryDirectory() as folder:
             logic = Path(folder, "konlad_sar.vvp")
             logic.write_text("")
@@ -232,6 +240,25 @@ class Retry(unittest.TestCase):
     def test_first_run_good_needs_no_second(self):
         found, calls = self.run_with(["good"])
         self.assertEqual((found, len(calls)), ([2], 1))
+        self.assertEqual([run["retries"] for run in adc.RUNS], [0])
+
+    def test_retries_counted_by_run(self):
+        self.run_with(["good"])
+        self.run_with(["Timestep too small\n", "Timestep too small\n", "good"])
+        self.assertEqual([run["retries"] for run in adc.RUNS], [0, 2])
+        out = printed(adc.print_run_figures)
+        self.assertIn("solver_retries = 1\n", out)
+        self.assertIn("ngspice_cpu_s = 182.5\n", out)
+        self.assertIn("run_cpu_s_worst = 91.2\n", out)
+
+    def test_log_without_rusage_fails(self):
+        with self.assertRaises(adc.BenchError):
+            self.run_with([measures_text([2])])
+
+    def test_no_runs_fails(self):
+        with self.assertRaises(adc.BenchError):
+            adc.print_run_figures([])
+
 
     def test_timestep_under_every_set_fails(self):
         with self.assertRaises(adc.BenchError):
@@ -240,6 +267,53 @@ class Retry(unittest.TestCase):
     def test_other_error_fails_at_once(self):
         with self.assertRaises(adc.BenchError):
             self.run_with(["Error: unknown subckt\n", "good"])
+
+
+class Usage(unittest.TestCase):
+    def test_known_lines(self):
+        self.assertEqual(adc.usage(USAGE_TEXT), {"cpu_s": 91.25, "accepted": 9120, "rejected": 1804})
+
+    def test_garbled_line_fails(self):
+        for text in (USAGE_TEXT.replace("91.25", "lots"), USAGE_TEXT.replace("Rejected", "Refused")):
+            with self.assertRaises(adc.BenchError, msg=text):
+                adc.usage(text)
+
+
+class Stimulus(unittest.TestCase):
+    def vectors(self, count=2, words=(9, 6)):
+        rows = [line.split() for line in adc.stimulus(count, words).splitlines()]
+        return [(float(row[0]), dict(zip(adc.LOGIC_INPUTS, row[1:]))) for row in rows]
+
+    def test_falling_edges_start_the_cycles(self):
+        falls = [moment for (moment, state), (_, before) in zip(self.vectors()[1:], self.vectors())
+                 if state["clk"] == "0s" and before["clk"] == "1s"]
+        self.assertAlmostEqual(falls[0], adc.start_time(), delta=1e-15)
+        self.assertAlmostEqual(falls[1] - falls[0], adc.PERIOD, delta=1e-15)
+        self.assertGreater(falls[-1], adc.read_time(1))
+
+    def test_reset_then_stconv_before_the_first_falling_edge(self):
+        vectors = self.vectors()
+        release = next(moment for moment, state in vectors if state["rst_n"] == "1s")
+        start = next(moment for moment, state in vectors if state["stconv"] == "1s")
+        self.assertAlmostEqual(release, adc.RESET_RELEASE, delta=1e-15)
+        self.assertAlmostEqual(start, adc.stconv_time(), delta=1e-15)
+
+    def test_trim_words_most_significant_bit_first(self):
+        _, state = self.vectors(words=(9, 6))[0]
+        self.assertEqual([state[name] for name in ("to3", "to2", "to1", "to0")], ["1s", "0s", "0s", "1s"])
+        self.assertEqual([state[name] for name in ("tg3", "tg2", "tg1", "tg0")], ["0s", "1s", "1s", "0s"])
+
+    def test_times_rise(self):
+        moments = [moment for moment, _ in self.vectors()]
+        self.assertEqual(moments, sorted(set(moments)))
+
+def printed(function, *arguments):
+    import contextlib
+    import io
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        function(*arguments)
+    return out.getvalue()
 
 
 class Words(unittest.TestCase):
