@@ -120,6 +120,9 @@ let t_low = latch[10]
 let t_after = latch[13]
 let t_step = 9*period + 10n
 
+* The COMP bridge makes ngspice cut trtol to 1 for the whole circuit; 7 is its default.
+set xtrtol=7
+
 * coarse-node source and 0.4 V steps, then the mid-tap source and 16 LSB steps
 * A 20 ns step ceiling costs a quarter less CPU than the 5 ns that tran's step would set, and
 * moved the residual at the latch instant by under 0.5 uV.

@@ -248,6 +248,13 @@ default for the analog part. On the extracted string at tt the four convert deck
 of CPU in all with xtrtol=7 against about 146 s a deck before (91 s against 146 s for the deck
 with codes 768 and 1020), with the same eight codes, and reltol stays at 1e-4.
 
+The comparator bench has one XSPICE device too, the bridge that loads COMP as the logic
+does, so it ran at trtol 1 as well. With ``set xtrtol=7`` the nominal runs at tt, ss_cold and
+ff_hot took 32.6 s of CPU against 46.5 s (signoff sim, 2026-12-25). No decision changed, the
+chain gain moved by under 0.05 %, the residual at the latch instant moved from 8.39, 7.11 and
+6.05 uV to 8.05, 6.81 and 5.85 uV, and the held shift from 23.3, 6.0 and 35.0 uV to 23.5, 6.1
+and 36.8 uV, each against the 390 uV test.
+
 Selector gate lines beside the fine taps
 ----------------------------------------
 
