@@ -36,8 +36,11 @@ LAYOUT_BUILD := $(BUILD)/layout
 .PHONY: layout
 layout: $(LAYOUT_BUILD)/konlad_string.gds
 
+# The kit's PCell library writes its preprocessed modules into the temporary folder under fixed
+# names, so two layout builds at once (the fault builds) must not share one.
 $(LAYOUT_BUILD)/konlad_string.gds: layout/konlad_string.py spice/konlad_string.py
-	$(PYTHON_EXE) layout/konlad_string.py
+	mkdir -p $(LAYOUT_BUILD)/pcell-tmp
+	TMPDIR=$(abspath $(LAYOUT_BUILD)/pcell-tmp) $(PYTHON_EXE) layout/konlad_string.py
 
 # Magic's extraction, reduced for simulation: fingers joined, couplings off the DAC path grounded
 .PHONY: extract
