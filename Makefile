@@ -39,7 +39,7 @@ layout: $(LAYOUT_BUILD)/konlad_string.gds
 $(LAYOUT_BUILD)/konlad_string.gds: layout/konlad_string.py spice/konlad_string.py
 	$(PYTHON_EXE) layout/konlad_string.py
 
-# Magic's extraction, reduced for simulation: fingers joined, couplings off the DAC path grounded
+# Magic's extraction, reduced for simulation: fingers joined, couplings between quiet nets grounded
 .PHONY: extract
 extract: $(BUILD)/extracted/konlad_string.reduced.spice
 

@@ -260,3 +260,41 @@ converge at every corner and sample. It moved the tt and ff_hot figures by under
 at ss_cold the chain gain is now 1293 and the noise 102.0 uV (104.3 uV before). Over 20
 mismatch samples the noise is 121 to 124, 101 to 103 and 145 to 148 uV at tt, ss_cold and
 ff_hot (signoff sim). The linearity bench needs no noise and makes no noise block run.
+
+Control kick left out of the reduced string
+-------------------------------------------
+
+The first reduction of the extracted string kept a coupling capacitor only between two nets of
+the fine string, its selector, the row buses and VDAC, and moved every other one to ground. That
+also grounded the coupling from the control lines and the outputs of the string's own inverters
+into the DAC path (VDAC to fine3_t alone is 0.16 fF). Each of those lines swings the full supply
+on the edge that starts a trial, and the kick that it gives VDAC and the fine taps has to settle
+through the fine string, so every extracted run was missing it.
+
+The reduction now sorts each net by its name into one of three classes and moves to ground only
+a coupling between two quiet nets. Every other coupling is kept, and a net that fits no class
+stops the reduction. The string has no clock net.
+
+========== ==============================================================================
+Class      Nets
+========== ==============================================================================
+Switching  ports COL, ROW, FINE, GAIN_SEL and OFFSET_CODE, and the inverter outputs
+           ``col3_b``, ``col3_t``, ``row1_t``, ``fine2_b``, ``offset_code0_t``, ``gain_sel8_b``
+           and the like
+DAC path   VDAC, VCM, VA, VB, ``coarse``, ``gain``, ``row2_low``, ``row2_high``, ``fine_tap``,
+           ``fine_low``, ``fine_high``, ``select`` and ``offset_select`` nodes, and the offset
+           ladder taps ``offset``
+Quiet      VDD, VREFH and VREFL, and the nets that Magic names by position (``net_81_065_50_21``),
+           which are floating resistor bodies and the offset ladder's inner taps that its selector
+           does not use
+========== ==============================================================================
+
+Of Magic's 5094 couplings between two nets other than VSS, the reduction now keeps 4834 where it
+kept 182. The worst step at ss_cold settles in 605 ns against 620.1 ns before, in both
+configurations (signoff sim, settling bench), which is the figure that every coupling kept gave
+during layout. Grounding the kick had therefore erred slow. The cost is in CPU time. The four
+decks of the convert bench at tt took 188, 204, 190 and 199 s of CPU each, against 145, 141 and
+129 s for the first three before (each deck rerun alone in ngspice, with the same codes as the
+bench). The fourth deck, codes 768 and 1020, had stopped with a time step too small at 14.6157 us
+after 55 s and needed 136 s more on its retry; on the new netlist it runs through at the first
+try, which does not show that such stops are gone.
