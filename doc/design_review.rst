@@ -166,6 +166,79 @@ schematic comparator at the same corner and sample.
        keeps one conversion a step.
      - Trim cases with eight conversions a step at 0.16 and 0.25 LSB rms of input noise
        (tests/cases/trim) pass in make test. The datasheet states the procedure (Trim).
+   * - RF16
+     - The agreement bench converted the eight DC inputs, which sit at code centres, so it
+       failed only past about 1.5 LSB of model error, and its model carried noise while the
+       transistor runs are noiseless.
+     - The model's proof of INL could barely fail
+     - The agreement model runs without noise. It finds its own transitions into codes 2,
+       400 (a fine-segment boundary), 512 (a coarse-row boundary) and 1022 on a fine ramp,
+       and the transistors convert a pair a quarter LSB either side of each. A pair whose
+       transistor codes differ from the model's is counted in model_bracket_misses, which a
+       row of the project's own holds at 0. The convert bench keeps the eight DC inputs.
+     - @RF16@
+   * - RF17
+     - The reduction of the extracted string grounded the coupling from the control lines
+       and their local complements into VDAC, the fine taps and the row buses, so every
+       extracted run missed the kick of a trial's own control edge.
+     - Settling, the DAC time constant and the model's tau were taken without the kick
+     - Every net of the string is classed by name as switching, DAC path or quiet, and only
+       a coupling between two quiet nets is moved to ground (4834 of Magic's 5094 couplings
+       between signal nets are kept, against 182 before). A test case keeps a control-to-VDAC
+       coupling, and a net of no class stops the reduction.
+     - @RF17@
+   * - RF18
+     - Whole-converter runs stopped with a time step of 2.5e-20 s 0.3 ns into a clock edge,
+       where the clock crossed the logic's input bridge, and leaned on a retry under other
+       solver sets, which did not mend every such stop.
+     - Whole-converter runs depended on a retry, and the XSPICE trtol lever was blocked
+     - CLK, RST_N, STCONV and the trim words reach the logic as logic events from a
+       d_source, and the latch takes its clock through an output bridge (design notes).
+       Every whole-converter bench prints solver_retries, held at 0 by rows of the
+       project's own. The decks run at XSPICE trtol 7.
+     - The deck that stopped (codes 768 and 1020 at tt) runs through with the same codes,
+       as do the rail-input deck and a deck that had stopped at trtol 7 (runs by hand).
+       @RF18@
+   * - RF19
+     - make test took 269 CPU minutes on 8 cores, and no complete two-core CI run had been
+       made.
+     - No later work would land on a two-core machine
+     - XSPICE trtol 7 in the whole-converter and comparator decks, and a run's logic inputs
+       as events, which cut one two-conversion deck at tt from about 150 s to about 90 s of
+       CPU on the first reduction. Every locked row keeps its corners, samples and inputs.
+     - @RF19@
+   * - RF20
+     - Model terms typed where they should be measured: the plate sizes in the offset block,
+       a fixed 20 ns control delay, the DAC time constant from the 63 % point of one step,
+       and the DAC controls driven from ideal sources counted from the ideal edge.
+     - The model and the settling figure could drift from the circuit unseen
+     - @RF20FIX@
+     - @RF20@
+   * - RF21
+     - The model's 1024 levels came from the string with nothing on VDAC, so the front
+       end's leakage at ff_hot was missing from them.
+     - The main figure read optimistic at the hot corner
+     - @RF21FIX@
+     - @RF21@
+   * - RF22
+     - The layout's only fault drew one coarse unit with a second PCell at one special-cased
+       position, a slip that no loop of the script would make.
+     - The layout's faults did not test a slip that the script could make
+     - A second fault in signoff/string.toml makes the link loop of the coarse array take the
+       column on the right as the next unit in every row, forgetting that odd rows run
+       reversed. LVS refuses it on connectivity (93 rppd in the layout against 95, and 43
+       unmatched nets). The first fault stays.
+     - @RF22@
+   * - RF23
+     - The string's layout script routes by a channel router of its own, its Metal4 control
+       trunks cross the fine string and the selector rows, and about two fifths of its box
+       is empty.
+     - Area, coupling into the DAC path, and the layout's maintainability
+     - Not built yet. The column lines, row buses and selector trees will be drawn
+       explicitly beside the array, without a router, when the string is next redrawn for
+       the macro floorplan. Until then the layout stands as it is, and RF17's reduction keeps
+       the trunks' coupling into the DAC path in every extracted run.
+     - None yet
    * - R2-1
      - One LSB is about 27 Ohm of coarse string, so a 14 Ohm row turn adds 0.5 LSB at
        code 256, and a capacitance-only extraction hides it.
