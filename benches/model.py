@@ -24,6 +24,8 @@ BLOCKS = {
 }
 SEGMENTS = 64
 TAPS = 16
+LOADED_SEGMENTS = tuple(range(0, SEGMENTS, 9))  # the string block's loaded sweep, vsegment 0 63 9
+TAIL_LSB = (20, 0.5)  # the DAC tail is fitted while its error falls through this range
 RAMP_STEPS_PER_LSB = 20
 SINE_POINTS = 4096
 SINE_CYCLES = 67
@@ -36,8 +38,12 @@ class BenchError(adc.BenchError):
 
 # Block runs
 
-def block_deck(corner, path):
-    """A block deck with the corner's header and netlists after its title, and its includes made absolute."""
+def block_deck(corner, path, values=None):
+    """A block deck with the corner's header and netlists after its title, and its includes made absolute.
+
+    values go in as one .param line after the netlists, for figures that the deck takes from
+    the netlist under judgment.
+    """
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -48,13 +54,23 @@ def block_deck(corner, path):
         if match and not os.path.isabs(match[1]):
             line = f".include {ROOT / match[1]}"
         body.append(line)
-    return "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}", *body, ""])
+    head = [lines[0], f".include {corner.header}", f".include {corner.netlist}"]
+    if values:
+        head.append(".param " + " ".join(f"{name}={value:.12g}" for name, value in values.items()))
+    return "\n".join([*head, *body, ""])
+
+
+def block_values(corner, name):
+    if name == "offset":
+        c_in, c_gain = plate_sizes(corner.netlist)
+        return {"c_in": c_in, "c_gain": c_gain}
+    return None
 
 
 def run_block(corner, name):
     folder = corner.folder / f"block_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(block_deck(corner, BLOCKS[name]))
+    (folder / "run.sp").write_text(block_deck(corner, BLOCKS[name], block_values(corner, name)))
     try:
         with open(folder / "run.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -89,6 +105,52 @@ def read_columns(path, count):
         return [[float(row[2 * column + 1]) for column in range(count)] for row in rows]
     except ValueError:
         raise BenchError(f"{path}: not a number") from None
+
+
+def read_loaded(path):
+    """VDAC at every fine tap of the loaded segments, one row a segment.
+
+    The sweep moves the fine tap in fractional steps, and only the whole taps are kept.
+    """
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    if any(len(row) != 2 for row in rows):
+        raise BenchError(f"{path}: expected rows of a fine tap and a level")
+    try:
+        points = [(float(row[0]), float(row[1])) for row in rows]
+    except ValueError:
+        raise BenchError(f"{path}: not a number") from None
+    whole = [(tap, level) for tap, level in points if abs(tap - round(tap)) < 1e-6]
+    if len(whole) != len(LOADED_SEGMENTS) * TAPS or any(round(tap) != index % TAPS for index, (tap, _) in enumerate(whole)):
+        raise BenchError(f"{path}: expected fine taps 0 to {TAPS - 1} in each of {len(LOADED_SEGMENTS)} segments")
+    levels = [level for _, level in whole]
+    return [levels[TAPS * row:TAPS * (row + 1)] for row in range(len(LOADED_SEGMENTS))]
+
+
+def leakage_drops(taps, loaded, lsb):
+    """Drop from each tap to VDAC with the front end attached, for all 64 segments.
+
+    The drops are measured on the loaded segments and interpolated linearly between them.
+    A loaded level more than 2 LSB from its tap belongs to another segment.
+    """
+    measured = []
+    for row, segment in enumerate(LOADED_SEGMENTS):
+        drops = [tap - level for tap, level in zip(taps[segment], loaded[row])]
+        if any(abs(drop) > 2 * lsb for drop in drops):
+            raise BenchError(f"the loaded levels of segment {segment} do not match its taps")
+        measured.append(drops)
+    result = []
+    for segment in range(SEGMENTS):
+        upper = next(row for row, point in enumerate(LOADED_SEGMENTS) if point >= segment)
+        if LOADED_SEGMENTS[upper] == segment:
+            result.append(measured[upper])
+            continue
+        low, high = LOADED_SEGMENTS[upper - 1], LOADED_SEGMENTS[upper]
+        share = (segment - low) / (high - low)
+        result.append([below + share * (above - below) for below, above in zip(measured[upper - 1], measured[upper])])
+    return result
 
 
 def read_wires(path=WIRES):
@@ -135,7 +197,8 @@ def wire_below(wires, gain_word):
 
 
 def string_levels(folder, wires, gain_word):
-    """The 1024 levels, VA and VB, each moved for the wire and via resistance of the string's path.
+    """The 1024 levels, VA and VB, each moved for the front end's leakage and for the wire and via
+    resistance of the string's path.
 
     The extraction is capacitance only. At each segment's operating point the string current
     and the resistance below every node follow from the node voltages, so the wires are added
@@ -144,6 +207,8 @@ def string_levels(folder, wires, gain_word):
     taps = read_columns(folder / "string_taps.txt", TAPS)
     nodes = read_columns(folder / "string_nodes.txt", SEGMENTS + 1)
     ends = read_columns(folder / "string_ends.txt", 6)
+    span = ends[0][4] - ends[0][2]
+    drops = leakage_drops(taps, read_loaded(folder / "string_loaded.txt"), span / 1024)
     below, total = wire_below(wires, gain_word)
     levels, references = [], []
     for segment in range(SEGMENTS):
@@ -160,7 +225,7 @@ def string_levels(folder, wires, gain_word):
         lower, upper = nodes[segment][segment], nodes[segment][segment + 1]
         lower_wired, upper_wired = wired(lower, below[segment]), wired(upper, below[segment + 1])
         scale = (upper_wired - lower_wired) / (upper - lower)
-        levels += [lower_wired + (tap - lower) * scale for tap in taps[segment]]
+        levels += [lower_wired + (tap - drop - lower) * scale for tap, drop in zip(taps[segment], drops[segment])]
         if segment == 0:
             references = [lower_wired + (va - lower) * scale, lower_wired + (vb - lower) * scale, low]
     if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
@@ -175,8 +240,8 @@ def capacitance(width, length):
     return width * length * 1.5e-15 + 2 * (width + length) * 0.04e-15
 
 
-def cap_ratio(netlist):
-    """Cg / Cin from the konlad_frontend in the netlist that signoff supplies."""
+def plate_sizes(netlist):
+    """Cin and Cg of the konlad_frontend in the netlist that signoff supplies, F."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
@@ -190,7 +255,77 @@ def cap_ratio(netlist):
         if not match:
             raise BenchError(f"konlad_frontend in {netlist} has no cap_cmim {name}")
         sizes[name] = capacitance(float(match[1]), float(match[2]))
-    return sizes["xcg"] / sizes["xcin"]
+    return sizes["xcin"], sizes["xcg"]
+
+
+def cap_ratio(netlist):
+    """Cg / Cin."""
+    c_in, c_gain = plate_sizes(netlist)
+    return c_gain / c_in
+
+
+# DAC time constant
+
+def read_step(path):
+    """Time and VDAC from the DAC block's wrdata file."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    if any(len(row) != 2 for row in rows):
+        raise BenchError(f"{path}: expected rows of a time and a level")
+    try:
+        return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
+    except ValueError:
+        raise BenchError(f"{path}: not a number") from None
+
+
+def tail_tau(time, value, edge, lsb, upper=TAIL_LSB[0], lower=TAIL_LSB[1]):
+    """Time constant of the step's tail, and the fitted window in s after the edge.
+
+    The final value is the last sample, which must have stopped moving. A straight line is
+    fitted to log |V - final| from where the error last falls below upper LSB to where it
+    first falls below lower LSB.
+    """
+    if len(time) != len(value) or len(time) < 20:
+        raise BenchError(f"{len(time)} times for {len(value)} levels, at least 20 needed")
+    if any(not math.isfinite(number) for number in (*time, *value, edge, lsb)) or lsb <= 0:
+        raise BenchError("the step holds a value that is not a finite number")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise BenchError("the step's time does not increase")
+    after = [index for index, moment in enumerate(time) if moment > edge]
+    if len(after) < 20:
+        raise BenchError("the step has under 20 samples after the clock edge")
+
+    # A tail that still moves has no final value
+    final = value[-1]
+    last = [value[index] for index in after if time[index] >= time[-1] - 0.1 * (time[-1] - edge)]
+    if max(last) - min(last) > lower * lsb / 4:
+        raise BenchError("VDAC is still moving at the end of the step")
+
+    error = [abs(value[index] - final) / lsb for index in after]
+    beyond = [number for number, amount in enumerate(error) if amount > upper]
+    if not beyond:
+        raise BenchError(f"VDAC never moves {upper} LSB from its final value")
+    start = beyond[-1] + 1
+    end = next((number for number in range(start, len(error)) if error[number] < lower), None)
+    if end is None:
+        raise BenchError(f"VDAC does not come within {lower} LSB of its final value")
+    if end - start < 10:
+        raise BenchError(f"only {end - start} samples between {upper} and {lower} LSB")
+
+    # Least-squares line through log |V - final|
+    moments = [time[after[number]] for number in range(start, end)]
+    logs = [math.log(error[number]) for number in range(start, end)]
+    mean_time, mean_log = sum(moments) / len(moments), sum(logs) / len(logs)
+    slope = (sum((moment - mean_time) * (level - mean_log) for moment, level in zip(moments, logs))
+             / sum((moment - mean_time) ** 2 for moment in moments))
+    if slope >= 0:
+        raise BenchError("the step's error does not decay")
+    worst = max(abs(level - mean_log - slope * (moment - mean_time)) for moment, level in zip(moments, logs))
+    if worst > 0.1:
+        raise BenchError(f"the tail is no exponential: the fit misses by {100 * worst:.0f}%")
+    return -1 / slope, moments[0] - edge, moments[-1] - edge
 
 
 # Model
@@ -206,8 +341,11 @@ def noise_seed():
 def parameters(corner, blocks, words):
     folder, _ = blocks["string"]
     levels, (va, vb, vrefl) = string_levels(folder, read_wires(), words[1])
-    _, dac = blocks["dac"]
+    dac_folder, dac = blocks["dac"]
+    time, vdac = read_step(dac_folder / "dac_step.txt")
+    tau, tail_from, tail_to = tail_tau(time, vdac, figure(dac, "clock_edge_ns", "dac") * 1e-9, corner.lsb)
     _, offset = blocks["offset"]
+    c_in, c_gain = plate_sizes(corner.netlist)
     chain = ktc = 0.0
     if "noise" in blocks:
         _, noise = blocks["noise"]
@@ -216,22 +354,31 @@ def parameters(corner, blocks, words):
     values = {
         "vrefl": vrefl,
         "vrefh": corner.vrefh,
-        "cap_ratio": cap_ratio(corner.netlist),
+        "cap_ratio": c_gain / c_in,
         "offset": figure(offset, "offset_uv", "offset") * 1e-6,
         "decision_noise": chain,
         "sample_noise": math.hypot(ktc, chain),
-        "tau": figure(dac, "dac_tau_ns", "dac") * 1e-9,
+        "tau": tau,
+        "control_delay": figure(dac, "control_delay_ns", "dac") * 1e-9,
         "table_offset": words[0],
         "table_gain": words[1],
         "seed": noise_seed(),
         "va": va,
         "vb": vb,
+        "tail_from": tail_from,
+        "tail_to": tail_to,
+        "c_in": c_in,
+        "c_gain": c_gain,
     }
     return values, levels
 
 
+# Printed beside the figures, and not read by the model
+REPORTED_ONLY = ("tail_from", "tail_to", "c_in", "c_gain")
+
+
 def parameter_text(values, levels):
-    lines = [f"{name} {value:.12g}" for name, value in values.items()]
+    lines = [f"{name} {value:.12g}" for name, value in values.items() if name not in REPORTED_ONLY]
     lines += [f"level {code} {level:.12g}" for code, level in enumerate(levels)]
     return "\n".join(lines) + "\n"
 
@@ -266,10 +413,15 @@ def block_runs(corner, pool, names=tuple(BLOCKS)):
 
 def print_parameters(corner, values):
     print(f"dac_tau_ns = {values['tau'] * 1e9:.4g}")
+    print(f"dac_fit_from_ns = {values['tail_from'] * 1e9:.4g}")
+    print(f"dac_fit_to_ns = {values['tail_to'] * 1e9:.4g}")
+    print(f"control_delay_ns = {values['control_delay'] * 1e9:.4g}")
     print(f"offset_uv = {values['offset'] * 1e6:.4g}")
     noise = math.hypot(values['sample_noise'], values['decision_noise'])
     if noise > 0:
         print(f"noise_lsb = {noise / corner.lsb:.4g}")
+    print(f"c_in_ff = {values['c_in'] * 1e15:.5g}")
+    print(f"c_gain_ff = {values['c_gain'] * 1e15:.5g}")
     print(f"cap_ratio = {values['cap_ratio']:.5g}")
 
 

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -159,7 +160,17 @@ class Wires(unittest.TestCase):
         for name, rows in (("string_taps.txt", taps), ("string_nodes.txt", node_rows), ("string_ends.txt", ends)):
             (folder / name).write_text("".join(" ".join(f"{segment} {value!r}" for value in row) + "\n"
                                                for segment, row in enumerate(rows)))
+        self.write_loaded(folder, taps)
         return nodes, current, total
+
+    def write_loaded(self, folder, taps, drop=lambda segment, tap: 0.0):
+        """The loaded sweep in quarter steps of the fine tap, each whole tap lowered by drop LSB."""
+        lines = []
+        for segment in model.LOADED_SEGMENTS:
+            for quarter in range(61):
+                tap = min(quarter // 4, 15)
+                lines.append(f"{quarter / 4!r} {taps[segment][tap] - drop(segment, tap) * LSB!r}\n")
+        (folder / "string_loaded.txt").write_text("".join(lines))
 
     def test_wires_scale_the_levels(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -187,6 +198,42 @@ class Wires(unittest.TestCase):
             current_wired = 0.8 / (total + 4.2)
             self.assertAlmostEqual(levels[640], 0.2 + current_wired * (10 + 40 * 420 + 2.1), places=12)
             self.assertAlmostEqual(levels[656], 0.2 + current_wired * (10 + 41 * 420 + 4.2), places=12)
+
+    def test_leakage_drops_interpolate_between_loaded_segments(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            wires = self.wires(link=0.0, turn=0.0, feed=0.0)
+            wires.update({f"link_gain{n}": 0.0 for n in range(1, 15)})
+            wires.update({f"feed_VREFH_gain{n}": 0.0 for n in range(16)})
+            self.write_sweep(folder, 420.0, wires)
+            clean, _ = model.string_levels(folder, wires, 8)
+
+            # 0.2 LSB into VDAC at tap 8 of segment 0, falling linearly to 0 at segment 63
+            taps = model.read_columns(folder / "string_taps.txt", 16)
+            self.write_loaded(folder, taps, lambda segment, tap: -0.2 * (63 - segment) / 63 * (tap == 8))
+            levels, _ = model.string_levels(folder, wires, 8)
+            for segment in (0, 4, 9, 30, 63):
+                moved = (levels[16 * segment + 8] - clean[16 * segment + 8]) / LSB
+                self.assertAlmostEqual(moved, 0.2 * (63 - segment) / 63, places=6)
+            self.assertAlmostEqual((levels[16 * 30 + 7] - clean[16 * 30 + 7]) / LSB, 0.0, places=9)
+
+    def test_loaded_sweep_of_another_segment_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            self.write_sweep(folder, 420.0, self.wires())
+            taps = model.read_columns(folder / "string_taps.txt", 16)
+            self.write_loaded(folder, taps, lambda segment, tap: 16.0 * (segment == 27))
+            with self.assertRaises(model.BenchError):
+                model.string_levels(folder, self.wires(), 8)
+
+    def test_short_loaded_sweep_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            self.write_sweep(folder, 420.0, self.wires())
+            text = (folder / "string_loaded.txt").read_text().splitlines()
+            (folder / "string_loaded.txt").write_text("\n".join(text[:-4]) + "\n")
+            with self.assertRaises(model.BenchError):
+                model.string_levels(folder, self.wires(), 8)
 
     def test_garbled_sweep_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -219,6 +266,27 @@ class Helpers(unittest.TestCase):
             with self.assertRaises(model.BenchError):
                 model.cap_ratio(path)
 
+    def test_plate_sizes_go_into_the_offset_deck(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            netlist = folder / "cells.spice"
+            netlist.write_text(".subckt konlad_frontend VDD VSS\nxcin TOPP in cap_cmim w=20u l=20u\n"
+                               "xcg TOPP gain cap_cmim w=2u l=2u\n.ends\n")
+            c_in, c_gain = model.plate_sizes(netlist)
+            self.assertAlmostEqual(c_in, 603.2e-15, delta=1e-20)
+            self.assertAlmostEqual(c_gain, 6.32e-15, delta=1e-20)
+            deck = folder / "block.sp"
+            deck.write_text("Title\n.param c_ratio={c_gain/c_in}\n.end\n")
+
+            class Corner:
+                header = folder / "header.spice"
+
+            Corner.netlist = netlist
+            lines = model.block_deck(Corner, deck, model.block_values(Corner, "offset")).splitlines()
+            self.assertEqual(lines[0], "Title")
+            self.assertEqual(lines[3], ".param c_in=6.032e-13 c_gain=6.32e-15")
+            self.assertLess(lines.index(lines[3]), lines.index(".param c_ratio={c_gain/c_in}"))
+
     def test_code_difference_in_both_orders(self):
         self.assertEqual(model.code_difference([3, 130, 255], [3, 128, 256]), 2)
         self.assertEqual(model.code_difference([3, 128, 256], [3, 130, 255]), 2)
@@ -226,6 +294,67 @@ class Helpers(unittest.TestCase):
             model.code_difference([3, 130], [3, 130, 255])
         with self.assertRaises(model.BenchError):
             model.code_difference([], [])
+
+
+class TailFit(unittest.TestCase):
+    EDGE = 450e-9
+
+    def step(self, tau, delay=10e-9, size=0.78, end=1.15e-6, final=0.99):
+        time = [index * 1e-9 for index in range(int(end / 1e-9) + 1)]
+        value = []
+        for moment in time:
+            elapsed = moment - self.EDGE - delay
+            value.append(final - size if elapsed <= 0 else final - size * math.exp(-elapsed / tau))
+        return time, value
+
+    def test_known_time_constants(self):
+        for tau in (24e-9, 57e-9, 114e-9):
+            time, value = self.step(tau, end=self.EDGE + 16 * tau)
+            found, start, stop = model.tail_tau(time, value, self.EDGE, LSB)
+            self.assertAlmostEqual(found / tau, 1.0, delta=0.02)
+
+            # the window runs from 20 LSB down to 0.5 LSB of the final value
+            self.assertAlmostEqual(start, 10e-9 + tau * math.log(0.78 / (20 * LSB)), delta=1.5e-9)
+            self.assertAlmostEqual(stop, 10e-9 + tau * math.log(0.78 / (0.5 * LSB)), delta=1.5e-9)
+
+    def test_falling_step(self):
+        time, value = self.step(57e-9)
+        found, _, _ = model.tail_tau(time, [2 * 0.6 - level for level in value], self.EDGE, LSB)
+        self.assertAlmostEqual(found / 57e-9, 1.0, delta=0.02)
+
+    def test_run_too_short_fails(self):
+        # At 57 ns the error is still about 1.5 LSB 400 ns after the edge
+        time, value = self.step(57e-9, end=self.EDGE + 400e-9)
+        with self.assertRaises(model.BenchError):
+            model.tail_tau(time, value, self.EDGE, LSB)
+        with self.assertRaises(model.BenchError):
+            model.tail_tau(time[:10], value[:10], self.EDGE, LSB)
+
+    def test_garbled_step_fails(self):
+        time, value = self.step(57e-9)
+        broken = list(value)
+        broken[700] = float("nan")
+        with self.assertRaises(model.BenchError):
+            model.tail_tau(time, broken, self.EDGE, LSB)
+        with self.assertRaises(model.BenchError):
+            model.tail_tau(time[:600] + time[599:], value[:600] + value[599:], self.EDGE, LSB)
+        noisy = [level + (0.3 * LSB if index % 2 else -0.3 * LSB) for index, level in enumerate(value)]
+        noisy[-200:] = [value[-1]] * 200
+        with self.assertRaises(model.BenchError):
+            model.tail_tau(time, noisy, self.EDGE, LSB)
+        with self.assertRaises(model.BenchError):
+            model.tail_tau(time, [0.5] * len(time), self.EDGE, LSB)
+
+    def test_step_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "dac_step.txt"
+            path.write_text(" 0.0 0.2\n 1e-9 0.21\n")
+            self.assertEqual(model.read_step(path), ([0.0, 1e-9], [0.2, 0.21]))
+            path.write_text(" 0.0 0.2\n 1e-9\n")
+            with self.assertRaises(model.BenchError):
+                model.read_step(path)
+            with self.assertRaises(model.BenchError):
+                model.read_step(Path(folder) / "none.txt")
 
 
 if __name__ == "__main__":

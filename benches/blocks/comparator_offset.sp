@@ -14,11 +14,11 @@ Konlad comparator: input-referred offset after auto-zero, preamp chain and latch
 
 * input and trip level
 * With Cg and Cr the trip level of VDAC is (VIN + c VREFL)/(1 + c) + (VB - VA), c = Cg/Cin,
-* and a change of VDAC counts 1 + c times at the input. c comes from the plate sizes of
-* konlad_frontend and must follow them.
+* and a change of VDAC counts 1 + c times at the input. The model's block runner reads c_in
+* and c_gain from the konlad_frontend of the netlist under judgment and sets them ahead of
+* this deck.
 .param lsb={(vrefh - vrefl)/1024}
 .param vin_level=0.6
-.param c_in={31.6*31.6*1.5 + 4*31.6*0.04} c_gain={2.2*2.2*1.5 + 4*2.2*0.04}
 .param c_ratio={c_gain/c_in}
 .param va_level={vrefl + 3.5*lsb} vb_level={va_level + 0.5*lsb}
 .param trip={(vin_level + c_ratio*vrefl)/(1 + c_ratio) + vb_level - va_level}

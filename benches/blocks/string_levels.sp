@@ -1,4 +1,4 @@
-Konlad resistor string, the 1024 DC levels at the production trim words
+Konlad resistor string, the 1024 DC levels at the production trim words into the held front end
 .options method=gear reltol=1e-4
 .include trim/words
 
@@ -9,11 +9,12 @@ rrefh refh_source vrefh 10
 vrefl_source refl_source 0 {vrefl}
 rrefl refl_source vrefl 10
 
-* Segment selection
+* Segment and fine tap selection
 * A DC sweep of the segment number selects each coarse segment in turn, and each point starts
 * from the last one, which costs a tenth of 64 separate operating points. Odd rows run reversed,
 * so their column is 15 - j, as the logic decodes it.
 vsegment segment 0 0
+vfine fine_index 0 0
 brow row_index 0 v = floor(v(segment)/16 + 1e-3)
 bodd odd 0 v = v(row_index) - 2*floor(v(row_index)/2 + 1e-3)
 bplace place 0 v = v(segment) - 16*v(row_index)
@@ -39,11 +40,21 @@ brow2 row2 0 v = abs(v(row_index) - 2) < 0.5 ? {vdd} : 0
 brow1 row1 0 v = abs(v(row_index) - 1) < 0.5 ? {vdd} : 0
 brow0 row0 0 v = abs(v(row_index) - 0) < 0.5 ? {vdd} : 0
 
-* Fine tap 0; the selector carries no DC current, so every tap is read at once
-vfine3 fine3 0 0
-vfine2 fine2 0 0
-vfine1 fine1 0 0
-vfine0 fine0 0 0
+* Fine tap
+* Between two taps the selector gates move linearly from one code to the next. A jump of the
+* gates leaves the selector's open branches floating, and at tt each point then needed gmin
+* stepping, which cost three times the CPU of these quarter steps.
+.func below(index) {floor(index + 1e-6)}
+.func share(index) {index - floor(index + 1e-6)}
+.func bit(code, weight) {floor(code/weight + 1e-3) - 2*floor(code/(2*weight) + 1e-3)}
+bfine3 fine3 0 v = {vdd}*((1 - share(v(fine_index)))*bit(below(v(fine_index)), 8)
++ + share(v(fine_index))*bit(below(v(fine_index)) + 1, 8))
+bfine2 fine2 0 v = {vdd}*((1 - share(v(fine_index)))*bit(below(v(fine_index)), 4)
++ + share(v(fine_index))*bit(below(v(fine_index)) + 1, 4))
+bfine1 fine1 0 v = {vdd}*((1 - share(v(fine_index)))*bit(below(v(fine_index)), 2)
++ + share(v(fine_index))*bit(below(v(fine_index)) + 1, 2))
+bfine0 fine0 0 v = {vdd}*((1 - share(v(fine_index)))*bit(below(v(fine_index)), 1)
++ + share(v(fine_index))*bit(below(v(fine_index)) + 1, 1))
 
 * Production trim words
 vgain_sel15 gain_sel15 0 {vdd * (abs(trim_gain - 15) < 0.5)}
@@ -75,8 +86,29 @@ xstring vdd 0 vrefh vrefl
 + offset_code3 offset_code2 offset_code1 offset_code0
 + vdac va vb vcm konlad_string
 
-* Written one segment a row: the 16 taps, the coarse nodes at both ends, VA, VB and the
-* reference sources and nodes, from which the string current follows
+* Front end holding a sample
+* SAMPLE low and CONV high put VDAC on the Cin and Cg plates, as in every trial of a
+* conversion, so the leakage of their switches and junctions flows out of VDAC through the
+* string. VIN follows VDAC through the source's 1 kOhm, as it does at the transition that
+* each level sets.
+vsample sample 0 0
+vconv conv 0 {vdd}
+evin vin_drive 0 vdac 0 1
+rin vin_drive vin 1k
+xfrontend vdd 0 vin vdac vrefl va vb sample conv top_p top_n boot_p boot_n konlad_frontend
+
+* The top plates and the bootstrap nodes see only capacitors at DC, which leaves the sweep no
+* operating point. In the converter they sit on preamp gates and open AZ switches, whose
+* currents cannot reach VDAC through the plates, so a plain tie to VCM stands for them.
+rtop_p top_p vcm 1g
+rtop_n top_n vcm 1g
+rboot_p boot_p vcm 1g
+rboot_n boot_n vcm 1g
+
+* Segment sweep, fine tap 0, one segment a row
+* With tap 0 selected the other taps carry no current into the front end, so every tap is read
+* at once. Beside them go the coarse nodes at both ends, VA, VB and the reference sources and
+* nodes, from which the string current follows.
 .control
 save v(xstring.fine_low) v(xstring.fine_tap1) v(xstring.fine_tap2) v(xstring.fine_tap3) v(xstring.fine_tap4) v(xstring.fine_tap5) v(xstring.fine_tap6) v(xstring.fine_tap7) v(xstring.fine_tap8) v(xstring.fine_tap9) v(xstring.fine_tap10) v(xstring.fine_tap11) v(xstring.fine_tap12) v(xstring.fine_tap13) v(xstring.fine_tap14) v(xstring.fine_tap15)
 save v(vrefl) v(xstring.coarse1) v(xstring.coarse2) v(xstring.coarse3) v(xstring.coarse4) v(xstring.coarse5) v(xstring.coarse6) v(xstring.coarse7) v(xstring.coarse8) v(xstring.coarse9) v(xstring.coarse10) v(xstring.coarse11) v(xstring.coarse12) v(xstring.coarse13) v(xstring.coarse14) v(xstring.coarse15) v(vcm) v(xstring.coarse17) v(xstring.coarse18) v(xstring.coarse19) v(xstring.coarse20) v(xstring.coarse21) v(xstring.coarse22) v(xstring.coarse23) v(xstring.coarse24) v(xstring.coarse25) v(xstring.coarse26) v(xstring.coarse27) v(xstring.coarse28) v(xstring.coarse29) v(xstring.coarse30) v(xstring.coarse31) v(xstring.coarse32)
@@ -88,6 +120,17 @@ wrdata string_nodes.txt v(vrefl) v(xstring.coarse1) v(xstring.coarse2) v(xstring
 wrdata string_ends.txt v(va) v(vb) v(refl_source) v(vrefl) v(refh_source) v(vrefh)
 let segments = length(v(va))
 echo segments = $&segments
+
+* Loaded levels, segments 0, 9, 18 and so on up to 63, in quarter steps of the fine tap
+* A sweep of all 1024 codes costs 25 s of CPU or more. The leakage drop of each tap changes
+* slowly along the string, and the model interpolates it between these eight segments, which
+* came within 0.005 LSB of the full sweep at ff_hot on nine taps in ten.
+delete all
+save v(vdac)
+dc vfine 0 15 0.25 vsegment 0 63 9
+wrdata string_loaded.txt v(vdac)
+let loaded = length(v(vdac))
+echo loaded = $&loaded
 .endc
 
 .end
