@@ -168,7 +168,7 @@ def deck(corner, levels, words, supply_window=None, options=None):
         f"set xtrtol={XTRTOL}",
         "run",
         *measures,
-        "rusage time accept rejected",
+        "rusage accept rejected",
         ".endc",
         ".end",
         "",
@@ -242,16 +242,16 @@ TIMESTEP = re.compile(r"timestep too small", re.I)
 
 
 # Run statistics
-# Every run that finishes leaves the solver sets it needed and ngspice's own count of its CPU
-# and time points; each command prints them over its runs after its figures.
+# Every run that finishes leaves the solver sets it needed, its CPU and ngspice's count of its
+# time points; each command prints them over its runs after its figures. ngspice's own analysis
+# time is not used, because it counts the time that a run waits for a core.
 RUNS = []
-USAGE = {"cpu_s": re.compile(r"^Total analysis time \(seconds\) = ([-+.\deE]+)\s*$", re.M),
-         "accepted": re.compile(r"^Accepted timepoints = (\d+)\s*$", re.M),
+USAGE = {"accepted": re.compile(r"^Accepted timepoints = (\d+)\s*$", re.M),
          "rejected": re.compile(r"^Rejected timepoints = (\d+)\s*$", re.M)}
 
 
 def usage(text):
-    """CPU seconds and accepted and rejected time points from ngspice's rusage lines."""
+    """Accepted and rejected time points from ngspice's rusage lines."""
     found = {}
     for key, pattern in USAGE.items():
         match = pattern.search(text)
@@ -272,6 +272,18 @@ def print_run_figures(runs=RUNS):
     print(f"rejected_points_worst = {max(run['rejected'] for run in runs):.0f}")
 
 
+def ngspice(folder, stem):
+    """Runs one deck; returns ngspice's exit code and the CPU seconds, user and system, that it took."""
+    try:
+        with open(folder / f"{stem}.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            _, status, resources = os.wait4(process.pid, 0)
+    except OSError as error:
+        raise BenchError(f"cannot run ngspice in {folder}: {error.strerror}") from None
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, resources.ru_utime + resources.ru_stime
+
+
 def simulate(corner, name, levels, words, supply_window=None):
     """One ngspice run in its own folder; returns the codes and the measures."""
     folder = corner.folder / name
@@ -280,27 +292,25 @@ def simulate(corner, name, levels, words, supply_window=None):
         shutil.copyfile(LOGIC, folder / LOGIC.name)
     except OSError as error:
         raise BenchError(f"cannot copy the logic {LOGIC}: {error.strerror}; run make rtl") from None
+    spent = 0.0
     for attempt, options in enumerate(SOLVER_OPTIONS):
         stem = "run" if attempt == 0 else f"run_retry{attempt}"
         (folder / f"{stem}.sp").write_text(deck(corner, levels, words, supply_window, options))
         (folder / STIMULUS).write_text(stimulus(len(levels), words))
-        try:
-            with open(folder / f"{stem}.log", "w") as log:
-                done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"cannot run ngspice in {folder}: {error.strerror}") from None
+        returncode, cpu = ngspice(folder, stem)
+        spent += cpu
         text = (folder / f"{stem}.log").read_text(errors="replace")
         failure = FAILURE.search(text)
-        if not done.returncode and not failure:
+        if not returncode and not failure:
             break
-        reason = failure[0].strip() if failure else f"exit code {done.returncode}"
+        reason = failure[0].strip() if failure else f"exit code {returncode}"
         if not (failure and TIMESTEP.search(failure[0])) or attempt + 1 == len(SOLVER_OPTIONS):
             raise BenchError(f"ngspice failed in {folder}: {reason}")
         print(f"{name}: the run with '{options}' stopped on its time step (log kept as {stem}.log), "
               f"so it runs again with '{SOLVER_OPTIONS[attempt + 1]}'", file=sys.stderr)
     measures = parse_measures(text)
     found = codes(measures, len(levels), corner.vdd)
-    RUNS.append({"name": name, "retries": attempt, **usage(text)})
+    RUNS.append({"name": name, "retries": attempt, "cpu_s": spent, **usage(text)})
     return found, measures
 
 

@@ -8,11 +8,14 @@ Fingers that share gate, bulk, model, length and the same pair of source and dra
 written back as one device, with the widths, junction areas and perimeters summed.
 
 Every net falls in one of three classes by its name: the control lines that switch and their
-local complements, the DAC path, and quiet nets (supplies, references and the nets that Magic
-names by position). A coupling capacitor between two quiet nets is moved to ground on both of
-its nets, which keeps all of the capacitance. Every other coupling is kept, so a control edge
-still kicks VDAC, the fine taps, the row buses and the coarse nodes as drawn. A net of no known
-class stops the reduction.
+local complements, the high-impedance signal path (VDAC, the fine string, its selector, the row
+buses and the floating resistor bodies), and held nets, which a low impedance holds still during
+a trial (supplies, references, the coarse string, the trim ladders, VA, VB and VCM). Every
+coupling with a switching net on either side is kept, so a control edge still kicks VDAC, the
+fine taps, the row buses and the coarse nodes as drawn, and so is every coupling between two
+nets of the signal path. A coupling that has a held net on one side and no switching net is
+moved to ground on both of its nets, which keeps all of the capacitance and changes nothing
+while the held net stands still. A net of no known class stops the reduction.
 
 Usage: reduce_extraction.py EXTRACTED.spice OUTPUT.spice
 """
@@ -25,13 +28,12 @@ GROUND = "VSS"
 # Control ports and the outputs of the string's own inverters
 SWITCHING = re.compile(r"^((COL|ROW|FINE|GAIN_SEL|OFFSET_CODE)\d+|(col|row|fine|offset_code)\d+_[bt]|gain_sel\d+_b)$")
 
-# String nodes, the fine string and its selector, the row buses, VDAC and the trim ladders with their taps
-DAC_PATH = re.compile(r"^(VDAC|VCM|VA|VB|coarse\d+|gain\d+|row\d+_(low|high)|fine_tap\d+|fine_low|fine_high"
-                      r"|select\d+_\d+|offset\d+|offset_select\d+_\d+)$")
+# VDAC, the fine string and its selector, the row buses, and Magic's names by position, which are
+# the floating resistor bodies and the inner taps of the offset ladder that its selector leaves unused
+SIGNAL = re.compile(r"^(VDAC|row\d+_(low|high)|fine_tap\d+|fine_low|fine_high|select\d+_\d+|net_[\d_]+)$")
 
-# Supplies, references driven through at most 10 Ohm, and Magic's names by position. The last are the
-# floating resistor bodies and the inner taps of the offset ladder that its selector leaves unused.
-QUIET = re.compile(r"^(VDD|VREFH|VREFL|net_[\d_]+)$")
+# Supplies, references driven through at most 10 Ohm, the coarse string and the trim ladders
+HELD = re.compile(r"^(VDD|VREFH|VREFL|VCM|VA|VB|coarse\d+|gain\d+|offset\d+|offset_select\d+_\d+)$")
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
@@ -117,14 +119,14 @@ def merge(lines):
 
 
 def net_class(net, where):
-    for name, pattern in (("switching", SWITCHING), ("dac", DAC_PATH), ("quiet", QUIET)):
+    for name, pattern in (("switching", SWITCHING), ("signal", SIGNAL), ("held", HELD)):
         if pattern.match(net):
             return name
     raise ReduceError(f"{where}: net {net} is in no class of coupling")
 
 
 def ground_couplings(lines):
-    """The netlist with every coupling capacitor between two quiet nets moved to ground on both nets."""
+    """The netlist with every coupling capacitor between a held net and a net that does not switch moved to ground."""
     out, grounded, inside = [], {}, False
     for number, line in enumerate(lines, 1):
         lowered = line.lower()
@@ -143,7 +145,8 @@ def ground_couplings(lines):
         if GROUND in (first, second):
             out.append(line)
             continue
-        if {net_class(net, f"line {number}") for net in (first, second)} != {"quiet"}:
+        classes = {net_class(net, f"line {number}") for net in (first, second)}
+        if "switching" in classes or "held" not in classes:
             out.append(line)
             continue
         for net in (first, second):

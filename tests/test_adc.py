@@ -23,7 +23,7 @@ def measures_text(found, vdd=1.2):
     return "\n".join(text) + "\n"
 
 
-USAGE_TEXT = "Total analysis time (seconds) = 91.25\nAccepted timepoints = 9120\nRejected timepoints = 1804\n"
+USAGE_TEXT = "Accepted timepoints = 9120\nRejected timepoints = 1804\n"
 
 
 def measures_for(found, vdd=1.2):
@@ -209,22 +209,22 @@ class Retry(unittest.TestCase):
     def run_with(self, logs):
         calls = []
 
-        def fake_run(command, cwd, stdout, stderr):
-            deck = Path(cwd, command[-1]).read_text()
+        def fake_ngspice(folder, stem):
+            deck = Path(folder, f"{stem}.sp").read_text()
             calls.append(next(line for line in deck.splitlines() if line.startswith(".options")))
-            stdout.write(logs[len(calls) - 1])
-            return type("Done", (), {"returncode": 0})()
+            Path(folder, f"{stem}.log").write_text(logs[len(calls) - 1])
+            return 0, 91.25
 
         logs = [measures_text([2]) + USAGE_TEXT if log == "good" else log for log in logs]
         with tempfile.TemporaryDirectory() as folder:
             logic = Path(folder, "konlad_sar.vvp")
             logic.write_text("")
-            saved = adc.subprocess.run, adc.LOGIC
-            adc.subprocess.run, adc.LOGIC = fake_run, logic
+            saved = adc.ngspice, adc.LOGIC
+            adc.ngspice, adc.LOGIC = fake_ngspice, logic
             try:
                 return adc.simulate(corner(folder), "job", [0.5], (8, 8))[0], calls
             finally:
-                adc.subprocess.run, adc.LOGIC = saved
+                adc.ngspice, adc.LOGIC = saved
 
     def test_timestep_runs_again_with_the_next_set(self):
         found, calls = self.run_with(["doAnalyses: TRAN:  Timestep too small; time = 1e-05\n", "good"])
@@ -248,8 +248,16 @@ class Retry(unittest.TestCase):
         self.assertEqual([run["retries"] for run in adc.RUNS], [0, 2])
         out = printed(adc.print_run_figures)
         self.assertIn("solver_retries = 1\n", out)
-        self.assertIn("ngspice_cpu_s = 182.5\n", out)
-        self.assertIn("run_cpu_s_worst = 91.2\n", out)
+        self.assertIn("ngspice_cpu_s = 365.0\n", out)
+        self.assertIn("run_cpu_s_worst = 273.8\n", out)
+
+    def test_cpu_of_a_real_child(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "run.sp").write_text("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.end\n")
+            code, cpu = adc.ngspice(Path(folder), "run")
+        self.assertEqual(code, 0)
+        self.assertGreaterEqual(cpu, 0.0)
+        self.assertLess(cpu, 60.0)
 
     def test_log_without_rusage_fails(self):
         with self.assertRaises(adc.BenchError):
@@ -271,10 +279,10 @@ class Retry(unittest.TestCase):
 
 class Usage(unittest.TestCase):
     def test_known_lines(self):
-        self.assertEqual(adc.usage(USAGE_TEXT), {"cpu_s": 91.25, "accepted": 9120, "rejected": 1804})
+        self.assertEqual(adc.usage(USAGE_TEXT), {"accepted": 9120, "rejected": 1804})
 
     def test_garbled_line_fails(self):
-        for text in (USAGE_TEXT.replace("91.25", "lots"), USAGE_TEXT.replace("Rejected", "Refused")):
+        for text in (USAGE_TEXT.replace("9120", "lots"), USAGE_TEXT.replace("Rejected", "Refused")):
             with self.assertRaises(adc.BenchError, msg=text):
                 adc.usage(text)
 
