@@ -315,9 +315,12 @@ into the DAC path (VDAC to fine3_t alone is 0.16 fF). Each of those lines swings
 on the edge that starts a trial, and the kick that it gives VDAC and the fine taps has to settle
 through the fine string, so every extracted run was missing it.
 
-The reduction now sorts each net by its name into one of three classes and moves to ground only
-a coupling between two quiet nets. Every other coupling is kept, and a net that fits no class
-stops the reduction. The string has no clock net.
+The reduction now sorts each net by its name into one of three classes and keeps every coupling
+that has a switching net on either side, and every coupling between two nets of the
+high-impedance signal path. A coupling between a held net and a net that does not switch is
+moved to ground, because a held net stands still during a trial and the capacitance then acts
+exactly as if it went to VSS. A net that fits no class stops the reduction. The string has no
+clock net.
 
 ========== ==============================================================================
 Class      Nets
@@ -325,20 +328,54 @@ Class      Nets
 Switching  ports COL, ROW, FINE, GAIN_SEL and OFFSET_CODE, and the inverter outputs
            ``col3_b``, ``col3_t``, ``row1_t``, ``fine2_b``, ``offset_code0_t``, ``gain_sel8_b``
            and the like
-DAC path   VDAC, VCM, VA, VB, ``coarse``, ``gain``, ``row2_low``, ``row2_high``, ``fine_tap``,
-           ``fine_low``, ``fine_high``, ``select`` and ``offset_select`` nodes, and the offset
-           ladder taps ``offset``
-Quiet      VDD, VREFH and VREFL, and the nets that Magic names by position (``net_81_065_50_21``),
-           which are floating resistor bodies and the offset ladder's inner taps that its selector
-           does not use
+Signal     VDAC, ``row2_low``, ``row2_high``, ``fine_tap``, ``fine_low``, ``fine_high`` and the
+           ``select`` nodes, and the nets that Magic names by position (``net_81_065_50_21``),
+           which are floating resistor bodies and the offset ladder's inner taps that its
+           selector does not use
+Held       VDD, VREFH, VREFL, VCM, VA, VB, the ``coarse`` nodes, and the ``gain``, ``offset``
+           and ``offset_select`` nodes of the trim ladders
 ========== ==============================================================================
 
-Of Magic's 5094 couplings between two nets other than VSS, the reduction now keeps 4834 where it
-kept 182. The worst step at ss_cold settles in 605 ns against 620.1 ns before, in both
-configurations (signoff sim, settling bench), which is the figure that every coupling kept gave
-during layout. Grounding the kick had therefore erred slow. The cost is in CPU time. The four
-decks of the convert bench at tt took 188, 204, 190 and 199 s of CPU each, against 145, 141 and
-129 s for the first three before (each deck rerun alone in ngspice, with the same codes as the
-bench). The fourth deck, codes 768 and 1020, had stopped with a time step too small at 14.6157 us
-after 55 s and needed 136 s more on its retry; on the new netlist it runs through at the first
-try, which does not show that such stops are gone.
+Of Magic's 5094 couplings between two nets other than VSS, the reduction now keeps 3165 where it
+kept 182. A first version that also kept every coupling to a held net (4834 kept) gave the same
+codes. With the deck builder of the time (analog clock, trtol 1), the worst step at ss_cold
+settled in 605 ns against 620.1 ns before, in both configurations, which is the figure that
+every coupling kept gave during layout, so grounding the kick had erred slow. The cost is CPU.
+On the deck with codes 768 and 1020 at tt, run alone on one core each at the same time, the
+first reduction took 96 s, the reduction that keeps every coupling to a held net 128 s, and the
+present one 123 s, all with the same codes (signoff's netlists, benches/adc.py, 2026-12-25).
+
+Front end on the level sweep
+----------------------------
+
+The model's levels are now taken with konlad_frontend holding a sample on VDAC (SAMPLE low,
+CONV high), with VIN following VDAC through 1 kOhm. The held top plates and bootstrap nodes see
+only capacitors at DC and left the sweep without an operating point, so each is tied to VCM
+through 1 GOhm, which carries no current that could reach VDAC. At ff_hot the front end pushes
+current into VDAC near the bottom of the range, not out of it, and raises the levels by up to
+0.253 LSB (code 7, a mid tap of segment 0) and by 0.068 LSB at code 520. The sign turns over only
+near the top. Worst INL without mismatch at ff_hot went from 0.305 to 0.455 LSB, and over 20
+samples from 0.520 to 0.603 LSB (signoff sim, linearity bench, 2026-12-25).
+
+Three things went wrong on the way. A floor() of a node voltage that had converged to only
+0.9999 picked the wrong fine bit, so rows 2 and 3 read the tap below; the bits now come from the
+sweep source with a margin. Jumping the fine selector's gates from one tap to the next forced
+gmin stepping at almost every point (34 s of CPU at tt); the gates now move in quarter steps,
+which took 9 s. A sweep of all 1024 codes with the front end still cost 25 to 34 s, so the
+loaded sweep takes segments 0, 9, 18 and so on up to 63 at every tap and the model interpolates
+the leakage drop between them, which came within 0.005 LSB of the full sweep at ff_hot on nine
+taps in ten.
+
+Control delay and DAC time constant measured
+--------------------------------------------
+
+The model's control delay was a typed 20 ns. The DAC block run now clocks a register stand-in
+(an XSPICE d_dff with the logic's output delay) through the logic's input and output bridges
+into the string's own inverters, and measures from CLK crossing VDD/2 to the gate of the row 3
+PMOS crossing VDD/2: 1.16 ns at tt and 1.13 ns at ff_hot. The DAC time constant is now fitted
+to the tail of the step (log of the error while it falls from 20 LSB to 0.5 LSB, counted from
+the clock edge) and reads 39.2 ns at tt and 24.4 ns at ff_hot against 46.1 and 29.2 ns from the
+63 % point. At ss_cold the tail gives 57.1 ns against 69.5 ns from the 63 % point, so the 76 ns
+that a first reading of the waveform suggested did not reproduce. The bridges made ngspice cut
+trtol to 1, which nearly doubled the block's CPU; ``set xtrtol=7`` moved tau by under 0.1 % and
+the delay by 1.3 % at tt.
