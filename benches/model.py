@@ -71,13 +71,14 @@ def run_block(corner, name):
     folder = corner.folder / f"block_{name}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(block_deck(corner, BLOCKS[name], block_values(corner, name)))
+    # ngspice's notes go to stderr unbuffered and would split a figure's line in a shared log.
     try:
-        with open(folder / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
     except OSError as error:
         raise BenchError(f"cannot run ngspice in {folder}: {error.strerror}") from None
     text = (folder / "run.log").read_text(errors="replace")
-    failure = adc.FAILURE.search(text)
+    failure = adc.FAILURE.search(text) or adc.FAILURE.search((folder / "run.err").read_text(errors="replace"))
     if done.returncode or failure:
         reason = failure[0].strip() if failure else f"exit code {done.returncode}"
         raise BenchError(f"block run {name} failed in {folder}: {reason}")
@@ -196,7 +197,7 @@ def wire_below(wires, gain_word):
     return below, total
 
 
-def string_levels(folder, wires, gain_word):
+def string_levels(folder, wires, gain_word, loaded=True):
     """The 1024 levels, VA and VB, each moved for the front end's leakage and for the wire and via
     resistance of the string's path.
 
@@ -208,7 +209,10 @@ def string_levels(folder, wires, gain_word):
     nodes = read_columns(folder / "string_nodes.txt", SEGMENTS + 1)
     ends = read_columns(folder / "string_ends.txt", 6)
     span = ends[0][4] - ends[0][2]
-    drops = leakage_drops(taps, read_loaded(folder / "string_loaded.txt"), span / 1024)
+    if loaded:
+        drops = leakage_drops(taps, read_loaded(folder / "string_loaded.txt"), span / 1024)
+    else:
+        drops = [[0.0] * TAPS for _ in range(SEGMENTS)]
     below, total = wire_below(wires, gain_word)
     levels, references = [], []
     for segment in range(SEGMENTS):
@@ -339,8 +343,9 @@ def noise_seed():
 
 
 def parameters(corner, blocks, words):
-    folder, _ = blocks["string"]
-    levels, (va, vb, vrefl) = string_levels(folder, read_wires(), words[1])
+    folder, string = blocks["string"]
+    loaded = figure(string, "loaded", "string") > 0
+    levels, (va, vb, vrefl) = string_levels(folder, read_wires(), words[1], loaded)
     dac_folder, dac = blocks["dac"]
     time, vdac = read_step(dac_folder / "dac_step.txt")
     tau, tail_from, tail_to = tail_tau(time, vdac, figure(dac, "clock_edge_ns", "dac") * 1e-9, corner.lsb)
@@ -411,7 +416,10 @@ def block_runs(corner, pool, names=tuple(BLOCKS)):
     return {name: pool.submit(run_block, corner, name) for name in names}
 
 
-def print_parameters(corner, values):
+def print_parameters(corner, values, blocks):
+    _, string = blocks["string"]
+    print(f"leak_drop_lsb = {figure(string, 'leak_drop_lsb', 'string'):.4g}")
+    print(f"loaded_points = {figure(string, 'loaded', 'string'):.0f}")
     print(f"dac_tau_ns = {values['tau'] * 1e9:.4g}")
     print(f"dac_fit_from_ns = {values['tail_from'] * 1e9:.4g}")
     print(f"dac_fit_to_ns = {values['tail_to'] * 1e9:.4g}")
@@ -442,7 +450,7 @@ def command_linearity(corner, arguments, pool):
     rows = [f"{code} {dnl_codes[code - 1]:.5f} {inl_codes[code - 1]:.5f}" for code in range(1, 1023)]
     (corner.folder / "linearity.txt").write_text("# code dnl_lsb inl_lsb, INL at the transition into the code\n"
                                                  + "\n".join(rows) + "\n")
-    print_parameters(corner, values)
+    print_parameters(corner, values, blocks)
     print(f"dnl_lsb = {dnl:.4g}")
     print(f"inl_lsb = {inl:.4g}")
     print(f"missing_codes = {missing}")
@@ -458,7 +466,7 @@ def command_spectrum(corner, arguments, pool):
     spectrum = transfer.spectrum_db(codes)
     (corner.folder / "spectrum.txt").write_text(f"# bin dB, {SINE_CYCLES} cycles in {SINE_POINTS} points\n"
                                                 + "".join(f"{index} {value:.3f}\n" for index, value in enumerate(spectrum)))
-    print_parameters(corner, values)
+    print_parameters(corner, values, blocks)
     print(f"sfdr_db = {transfer.sfdr_db(codes, SINE_CYCLES):.4g}")
 
 
@@ -528,7 +536,7 @@ def command_agreement(corner, arguments, pool):
     if modelled != expected:
         raise BenchError(f"the model gives {modelled} on its own brackets, not {expected}")
     transistors = [code for name in converting for code in converting[name].result()[0]]
-    print_parameters(corner, values)
+    print_parameters(corner, values, blocks)
     for code, level in zip(BRACKET_CODES, transitions):
         print(f"model transition into code {code}: {(level - corner.vrefl) / corner.lsb:.3f} LSB above VREFL")
     for level, model_code, code in zip(inputs, modelled, transistors):

@@ -379,3 +379,30 @@ the clock edge) and reads 39.2 ns at tt and 24.4 ns at ff_hot against 46.1 and 2
 that a first reading of the waveform suggested did not reproduce. The bridges made ngspice cut
 trtol to 1, which nearly doubled the block's CPU; ``set xtrtol=7`` moved tau by under 0.1 % and
 the delay by 1.3 % at tt.
+
+Loaded level sweep at ss_cold
+-----------------------------
+
+In the first CI run with the front end on the level sweep, the linearity runs of the ss_cold
+mismatch samples each took over ten minutes, with gmin stepping at 134 points of the loaded
+sweep. At -40 C the front end's junctions leak almost nothing, and the loaded sweep then changes
+no level that matters. The block run now reads the drop from each segment's tap 0 to VDAC in
+the first sweep, where the selector already sits on tap 0 with the front end attached, and runs
+the loaded sweep only where that drop exceeds 0.001 LSB. It was 0.0005 LSB at tt, 0.00016 LSB
+at ss_cold and 0.004 LSB at ff_hot (signoff sim, linearity bench without mismatch). At ff_hot
+the drop at tap 0 was about a sixtieth of the worst drop at a mid tap, so the levels at tt can
+miss up to about 0.03 LSB of leakage and those at ss_cold about 0.01 LSB. The loaded sweep
+doubles a linearity run's CPU, and CI could not carry it at every corner (pending list). The bench
+prints the drop and the number of loaded points beside the model's other parameters. The
+block's figures once came out split in two by one of ngspice's notes on stderr, so a block run
+now writes stdout and stderr to separate files.
+
+KLU on the reduced string with its control kick
+-----------------------------------------------
+
+Once the reduced string kept the coupling from the control lines into the DAC path, the sparse
+matrix of a whole-converter run grew, and KLU took 80 s of CPU on the deck with codes 768 and
+1020 at tt against about 107 s for the default solver, with the same codes (runs by hand, one
+core each). KLU now comes first among the solver sets, and the default solver follows as the
+retry. A maximum step of 50 ns instead of 20 ns stopped that deck on its time step and was not
+taken.

@@ -217,6 +217,21 @@ class Wires(unittest.TestCase):
                 self.assertAlmostEqual(moved, 0.2 * (63 - segment) / 63, places=6)
             self.assertAlmostEqual((levels[16 * 30 + 7] - clean[16 * 30 + 7]) / LSB, 0.0, places=9)
 
+    def test_sweep_left_out_leaves_the_levels(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            wires = self.wires()
+            self.write_sweep(folder, 420.0, wires)
+            clean, _ = model.string_levels(folder, wires, 8, loaded=False)
+            taps = model.read_columns(folder / "string_taps.txt", 16)
+            self.write_loaded(folder, taps, lambda segment, tap: 0.0)
+            levels, _ = model.string_levels(folder, wires, 8)
+            self.assertEqual(levels, clean)
+            (folder / "string_loaded.txt").unlink()
+            self.assertEqual(model.string_levels(folder, wires, 8, loaded=False)[0], clean)
+            with self.assertRaises(model.BenchError):
+                model.string_levels(folder, wires, 8)
+
     def test_loaded_sweep_of_another_segment_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)

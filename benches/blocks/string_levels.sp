@@ -109,11 +109,13 @@ rboot_n boot_n vcm 1g
 * With tap 0 selected the other taps carry no current into the front end, so every tap is read
 * at once. Beside them go the coarse nodes at both ends, VA, VB and the reference sources and
 * nodes, from which the string current follows.
+.csparam lsb_volts={(vrefh - vrefl)/1024}
+
 .control
 save v(xstring.fine_low) v(xstring.fine_tap1) v(xstring.fine_tap2) v(xstring.fine_tap3) v(xstring.fine_tap4) v(xstring.fine_tap5) v(xstring.fine_tap6) v(xstring.fine_tap7) v(xstring.fine_tap8) v(xstring.fine_tap9) v(xstring.fine_tap10) v(xstring.fine_tap11) v(xstring.fine_tap12) v(xstring.fine_tap13) v(xstring.fine_tap14) v(xstring.fine_tap15)
 save v(vrefl) v(xstring.coarse1) v(xstring.coarse2) v(xstring.coarse3) v(xstring.coarse4) v(xstring.coarse5) v(xstring.coarse6) v(xstring.coarse7) v(xstring.coarse8) v(xstring.coarse9) v(xstring.coarse10) v(xstring.coarse11) v(xstring.coarse12) v(xstring.coarse13) v(xstring.coarse14) v(xstring.coarse15) v(vcm) v(xstring.coarse17) v(xstring.coarse18) v(xstring.coarse19) v(xstring.coarse20) v(xstring.coarse21) v(xstring.coarse22) v(xstring.coarse23) v(xstring.coarse24) v(xstring.coarse25) v(xstring.coarse26) v(xstring.coarse27) v(xstring.coarse28) v(xstring.coarse29) v(xstring.coarse30) v(xstring.coarse31) v(xstring.coarse32)
 save v(xstring.coarse33) v(xstring.coarse34) v(xstring.coarse35) v(xstring.coarse36) v(xstring.coarse37) v(xstring.coarse38) v(xstring.coarse39) v(xstring.coarse40) v(xstring.coarse41) v(xstring.coarse42) v(xstring.coarse43) v(xstring.coarse44) v(xstring.coarse45) v(xstring.coarse46) v(xstring.coarse47) v(xstring.coarse48) v(xstring.coarse49) v(xstring.coarse50) v(xstring.coarse51) v(xstring.coarse52) v(xstring.coarse53) v(xstring.coarse54) v(xstring.coarse55) v(xstring.coarse56) v(xstring.coarse57) v(xstring.coarse58) v(xstring.coarse59) v(xstring.coarse60) v(xstring.coarse61) v(xstring.coarse62) v(xstring.coarse63) v(xstring.coarse64)
-save v(va) v(vb) v(refh_source) v(vrefh) v(refl_source) v(vrefl) v(vdd)
+save v(va) v(vb) v(refh_source) v(vrefh) v(refl_source) v(vrefl) v(vdd) v(vdac)
 dc vsegment 0 63 1
 wrdata string_taps.txt v(xstring.fine_low) v(xstring.fine_tap1) v(xstring.fine_tap2) v(xstring.fine_tap3) v(xstring.fine_tap4) v(xstring.fine_tap5) v(xstring.fine_tap6) v(xstring.fine_tap7) v(xstring.fine_tap8) v(xstring.fine_tap9) v(xstring.fine_tap10) v(xstring.fine_tap11) v(xstring.fine_tap12) v(xstring.fine_tap13) v(xstring.fine_tap14) v(xstring.fine_tap15)
 wrdata string_nodes.txt v(vrefl) v(xstring.coarse1) v(xstring.coarse2) v(xstring.coarse3) v(xstring.coarse4) v(xstring.coarse5) v(xstring.coarse6) v(xstring.coarse7) v(xstring.coarse8) v(xstring.coarse9) v(xstring.coarse10) v(xstring.coarse11) v(xstring.coarse12) v(xstring.coarse13) v(xstring.coarse14) v(xstring.coarse15) v(vcm) v(xstring.coarse17) v(xstring.coarse18) v(xstring.coarse19) v(xstring.coarse20) v(xstring.coarse21) v(xstring.coarse22) v(xstring.coarse23) v(xstring.coarse24) v(xstring.coarse25) v(xstring.coarse26) v(xstring.coarse27) v(xstring.coarse28) v(xstring.coarse29) v(xstring.coarse30) v(xstring.coarse31) v(xstring.coarse32) v(xstring.coarse33) v(xstring.coarse34) v(xstring.coarse35) v(xstring.coarse36) v(xstring.coarse37) v(xstring.coarse38) v(xstring.coarse39) v(xstring.coarse40) v(xstring.coarse41) v(xstring.coarse42) v(xstring.coarse43) v(xstring.coarse44) v(xstring.coarse45) v(xstring.coarse46) v(xstring.coarse47) v(xstring.coarse48) v(xstring.coarse49) v(xstring.coarse50) v(xstring.coarse51) v(xstring.coarse52) v(xstring.coarse53) v(xstring.coarse54) v(xstring.coarse55) v(xstring.coarse56) v(xstring.coarse57) v(xstring.coarse58) v(xstring.coarse59) v(xstring.coarse60) v(xstring.coarse61) v(xstring.coarse62) v(xstring.coarse63) v(xstring.coarse64)
@@ -121,16 +123,30 @@ wrdata string_ends.txt v(va) v(vb) v(refl_source) v(vrefl) v(refh_source) v(vref
 let segments = length(v(va))
 echo segments = $&segments
 
+* Leakage drop at tap 0 of every segment
+* With tap 0 selected, VDAC differs from its tap only by the front end's leakage through the
+* selector. At ff_hot that drop is about a sixtieth of the worst drop at a mid tap (0.004 against
+* 0.253 LSB). Where it stays under 0.001 LSB the loaded sweep below is left out, which bounds the
+* leakage left out of the levels at about 0.06 LSB (about 0.03 LSB at tt, 0.01 LSB at ss_cold).
+* The loaded sweep costs a linearity run about twice its CPU, and at ss_cold it needed gmin
+* stepping at almost every point and took over ten minutes.
+let leak_drop_lsb = vecmax(abs(v(vdac) - v(xstring.fine_low)))/lsb_volts
+echo leak_drop_lsb = $&leak_drop_lsb
+
 * Loaded levels, segments 0, 9, 18 and so on up to 63, in quarter steps of the fine tap
 * A sweep of all 1024 codes costs 25 s of CPU or more. The leakage drop of each tap changes
 * slowly along the string, and the model interpolates it between these eight segments, which
 * came within 0.005 LSB of the full sweep at ff_hot on nine taps in ten.
-delete all
-save v(vdac)
-dc vfine 0 15 0.25 vsegment 0 63 9
-wrdata string_loaded.txt v(vdac)
-let loaded = length(v(vdac))
-echo loaded = $&loaded
+if leak_drop_lsb > 0.001
+  delete all
+  save v(vdac)
+  dc vfine 0 15 0.25 vsegment 0 63 9
+  wrdata string_loaded.txt v(vdac)
+  let loaded = length(v(vdac))
+  echo loaded = $&loaded
+else
+  echo loaded = 0
+end
 .endc
 
 .end
