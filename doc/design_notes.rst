@@ -406,3 +406,19 @@ matrix of a whole-converter run grew, and KLU took 80 s of CPU on the deck with 
 core each). KLU now comes first among the solver sets, and the default solver follows as the
 retry. A maximum step of 50 ns instead of 20 ns stopped that deck on its time step and was not
 taken.
+
+Where the CPU of a conversion goes
+----------------------------------
+
+Before cutting, one deck at tt (codes 768 and 1020, the analog clock, trtol 1) was read point by
+point up to 14.6 us. Its nine cycles held about 380 accepted points each: about 160 within
+7.7 ns of the falling edge, where the logic's outputs and the string's controls switch, about
+110 within 7 ns of the rising edge, where the latch fires, and about 65 spread over the rest of
+the cycle at the 20 ns step ceiling. A fifth of all points were rejected. The start-up ahead of
+the first conversion (0.77 us) is under 2 % of a two-conversion run, and the runs hold two
+conversions whatever the core count, so neither was worth cutting. Output bridge edges of
+300 ps instead of 100 ps gave the same CPU. The levers that were taken are XSPICE trtol 7 (about
+two fifths less CPU), KLU first (about a quarter less with the present reduction), trtol 7 in
+the comparator bench (30 % less) and the loaded level sweep only where it shows (half of a
+linearity run's CPU). The trim bench's second pass of sweeps measures the offset and gain
+after trim, which the specification states, so it stays.

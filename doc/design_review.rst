@@ -212,13 +212,21 @@ schematic comparator at the same corner and sample.
        a fixed 20 ns control delay, the DAC time constant from the 63 % point of one step,
        and the DAC controls driven from ideal sources counted from the ideal edge.
      - The model and the settling figure could drift from the circuit unseen
-     - @RF20FIX@
+     - The offset block reads the cap_cmim sizes of Cin and Cg from the netlist under judgment.
+       The DAC block clocks a register stand-in (a d_dff with the logic's output delay)
+       through the logic's input and output bridges into the string's own inverters, measures
+       the control delay from CLK at VDD/2 to the switch's gate, and the model takes it. The
+       DAC time constant is fitted to the tail of the step from the clock edge. The settling
+       bench drives ROW, COL and FINE the same way and counts each step from its clock edge.
      - @RF20@
    * - RF21
      - The model's 1024 levels came from the string with nothing on VDAC, so the front
        end's leakage at ff_hot was missing from them.
      - The main figure read optimistic at the hot corner
-     - @RF21FIX@
+     - The level block loads VDAC with the real konlad_frontend holding a sample. The loaded
+       sweep runs where the drop at tap 0 shows the leakage (over 0.001 LSB), which is at
+       ff_hot. At tt and ss_cold it is left out, which bounds the missed leakage at about
+       0.03 and 0.01 LSB (design notes, pending list).
      - @RF21@
    * - RF22
      - The layout's only fault drew one coarse unit with a second PCell at one special-cased
