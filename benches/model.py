@@ -284,6 +284,20 @@ def read_step(path):
         raise BenchError(f"{path}: not a number") from None
 
 
+def extrapolated_final(time, value, spacing):
+    """Final value of an exponential from three points spacing apart at the end of the waveform."""
+    def at(moment):
+        index = next(number for number in range(1, len(time)) if time[number] >= moment)
+        share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+        return value[index - 1] + share * (value[index] - value[index - 1])
+
+    first, second, third = (at(time[-1] - count * spacing) for count in (2, 1, 0))
+    curvature = first + third - 2 * second
+    if (second - first) * (third - second) <= 0 or abs(curvature) < 1e-12:
+        raise BenchError("VDAC is still moving at the end of the step, and not as an exponential")
+    return (first * third - second * second) / curvature
+
+
 def tail_tau(time, value, edge, lsb, upper=TAIL_LSB[0], lower=TAIL_LSB[1]):
     """Time constant of the step's tail, and the fitted window in s after the edge.
 
@@ -301,11 +315,13 @@ def tail_tau(time, value, edge, lsb, upper=TAIL_LSB[0], lower=TAIL_LSB[1]):
     if len(after) < 20:
         raise BenchError("the step has under 20 samples after the clock edge")
 
-    # A tail that still moves has no final value
+    # A tail that still moves at the end of the window takes its final value from three equally
+    # spaced points of the exponential, and is fitted at least over the window's second half.
     final = value[-1]
     last = [value[index] for index in after if time[index] >= time[-1] - 0.1 * (time[-1] - edge)]
-    if max(last) - min(last) > lower * lsb / 4:
-        raise BenchError("VDAC is still moving at the end of the step")
+    moving = max(last) - min(last) > lower * lsb / 4
+    if moving:
+        final = extrapolated_final(time, value, 0.1 * (time[-1] - edge))
 
     error = [abs(value[index] - final) / lsb for index in after]
     beyond = [number for number, amount in enumerate(error) if amount > upper]
@@ -313,6 +329,9 @@ def tail_tau(time, value, edge, lsb, upper=TAIL_LSB[0], lower=TAIL_LSB[1]):
         raise BenchError(f"VDAC never moves {upper} LSB from its final value")
     start = beyond[-1] + 1
     end = next((number for number in range(start, len(error)) if error[number] < lower), None)
+    if moving:
+        halfway = next(number for number, index in enumerate(after) if time[index] >= (edge + time[-1]) / 2)
+        start, end = min(start, halfway), len(error)
     if end is None:
         raise BenchError(f"VDAC does not come within {lower} LSB of its final value")
     if end - start < 10:

@@ -337,11 +337,11 @@ class TailFit(unittest.TestCase):
         found, _, _ = model.tail_tau(time, [2 * 0.6 - level for level in value], self.EDGE, LSB)
         self.assertAlmostEqual(found / 57e-9, 1.0, delta=0.02)
 
-    def test_run_too_short_fails(self):
+    def test_run_too_short_extrapolates(self):
         # At 57 ns the error is still about 1.5 LSB 400 ns after the edge
         time, value = self.step(57e-9, end=self.EDGE + 400e-9)
-        with self.assertRaises(model.BenchError):
-            model.tail_tau(time, value, self.EDGE, LSB)
+        found, _, _ = model.tail_tau(time, value, self.EDGE, LSB)
+        self.assertAlmostEqual(found / 57e-9, 1.0, delta=0.02)
         with self.assertRaises(model.BenchError):
             model.tail_tau(time[:10], value[:10], self.EDGE, LSB)
 
@@ -359,6 +359,20 @@ class TailFit(unittest.TestCase):
             model.tail_tau(time, noisy, self.EDGE, LSB)
         with self.assertRaises(model.BenchError):
             model.tail_tau(time, [0.5] * len(time), self.EDGE, LSB)
+
+    def test_slow_tail_takes_an_extrapolated_final_value(self):
+        # 400 ns in a 700 ns window, ten times the DAC's own, still moving at the end
+        time = [self.EDGE + index * 1e-9 for index in range(-50, 700)]
+        value = [0.6 if moment <= self.EDGE else 0.6 - 0.4 * (1 - math.exp(-(moment - self.EDGE) / 400e-9))
+                 for moment in time]
+        found, _, _ = model.tail_tau(time, value, self.EDGE, LSB)
+        self.assertAlmostEqual(found, 400e-9, delta=0.05 * 400e-9)
+
+    def test_ramp_at_the_end_fails(self):
+        time = [self.EDGE + index * 1e-9 for index in range(-50, 700)]
+        value = [0.6 if moment <= self.EDGE else 0.6 - 0.001 * (moment - self.EDGE) * 1e9 / 700 for moment in time]
+        with self.assertRaises(model.BenchError):
+            model.tail_tau(time, value, self.EDGE, LSB)
 
     def test_step_file(self):
         with tempfile.TemporaryDirectory() as folder:
