@@ -42,7 +42,7 @@ $(LAYOUT_BUILD)/konlad_string.gds: layout/konlad_string.py spice/konlad_string.p
 	mkdir -p $(LAYOUT_BUILD)/pcell-tmp
 	TMPDIR=$(abspath $(LAYOUT_BUILD)/pcell-tmp) $(PYTHON_EXE) layout/konlad_string.py
 
-# Magic's extraction, reduced for simulation: fingers joined, couplings between quiet nets grounded
+# Magic's extraction, reduced for simulation: fingers joined, couplings off the DAC path grounded
 .PHONY: extract
 extract: $(BUILD)/extracted/konlad_string.reduced.spice
 

@@ -232,11 +232,10 @@ FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) 
 
 # Solver options, tried in turn on a time step too small
 # A run that stops on its time step is run again with the next set, every log is kept, and a
-# run that stops under all four fails. Since the reduced string keeps the couplings from the
-# control lines into the DAC path, KLU takes about a quarter less CPU than the default solver
-# with the same codes, so it comes first (design notes).
-SOLVER_OPTIONS = ("method=gear reltol=1e-4 klu", "method=gear reltol=1e-4 klu abstol=1e-13 gmin=1e-15",
-                  "method=gear reltol=1e-4", "method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15")
+# run that stops under all four fails. KLU saves some CPU with the same codes, but it stopped
+# more often in CI, so it comes last (design notes).
+SOLVER_OPTIONS = ("method=gear reltol=1e-4", "method=gear reltol=1e-4 abstol=1e-13 gmin=1e-15",
+                  "method=gear reltol=1e-4 klu", "method=gear reltol=1e-4 klu abstol=1e-13 gmin=1e-15")
 TIMESTEP = re.compile(r"timestep too small", re.I)
 
 

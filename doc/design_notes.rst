@@ -308,42 +308,25 @@ ff_hot (signoff sim). The linearity bench needs no noise and makes no noise bloc
 Control kick left out of the reduced string
 -------------------------------------------
 
-The first reduction of the extracted string kept a coupling capacitor only between two nets of
-the fine string, its selector, the row buses and VDAC, and moved every other one to ground. That
-also grounded the coupling from the control lines and the outputs of the string's own inverters
+The reduction of the extracted string keeps a coupling capacitor only between two nets of the
+fine string, its selector, the row buses and VDAC, and moves every other one to ground. That
+also grounds the coupling from the control lines and the outputs of the string's own inverters
 into the DAC path (VDAC to fine3_t alone is 0.16 fF). Each of those lines swings the full supply
 on the edge that starts a trial, and the kick that it gives VDAC and the fine taps has to settle
-through the fine string, so every extracted run was missing it.
+through the fine string, so every extracted run misses it.
 
-The reduction now sorts each net by its name into one of three classes and keeps every coupling
-that has a switching net on either side, and every coupling between two nets of the
-high-impedance signal path. A coupling between a held net and a net that does not switch is
-moved to ground, because a held net stands still during a trial and the capacitance then acts
-exactly as if it went to VSS. A net that fits no class stops the reduction. The string has no
-clock net.
-
-========== ==============================================================================
-Class      Nets
-========== ==============================================================================
-Switching  ports COL, ROW, FINE, GAIN_SEL and OFFSET_CODE, and the inverter outputs
-           ``col3_b``, ``col3_t``, ``row1_t``, ``fine2_b``, ``offset_code0_t``, ``gain_sel8_b``
-           and the like
-Signal     VDAC, ``row2_low``, ``row2_high``, ``fine_tap``, ``fine_low``, ``fine_high`` and the
-           ``select`` nodes, and the nets that Magic names by position (``net_81_065_50_21``),
-           which are floating resistor bodies and the offset ladder's inner taps that its
-           selector does not use
-Held       VDD, VREFH, VREFL, VCM, VA, VB, the ``coarse`` nodes, and the ``gain``, ``offset``
-           and ``offset_select`` nodes of the trim ladders
-========== ==============================================================================
-
-Of Magic's 5094 couplings between two nets other than VSS, the reduction now keeps 3165 where it
-kept 182. A first version that also kept every coupling to a held net (4834 kept) gave the same
-codes. With the deck builder of the time (analog clock, trtol 1), the worst step at ss_cold
-settled in 605 ns against 620.1 ns before, in both configurations, which is the figure that
-every coupling kept gave during layout, so grounding the kick had erred slow. The cost is CPU.
-On the deck with codes 768 and 1020 at tt, run alone on one core each at the same time, the
-first reduction took 96 s, the reduction that keeps every coupling to a held net 128 s, and the
-present one 123 s, all with the same codes (signoff's netlists, benches/adc.py, 2026-12-25).
+A reduction that keeps every coupling with a switching net on either side (3165 of Magic's 5094
+couplings between two nets other than VSS, against 182) was built and run. With the deck
+builder of the time (analog clock, trtol 1), the worst step at ss_cold settled in 605 ns
+against 620.1 ns before, in both configurations, so grounding the kick had erred slow. But in
+the whole-converter benches the run with codes 511 and 512 stopped on its time step under all
+four solver sets, at ff_hot in one CI run and at ss_cold in the next (each at clock edges,
+timestep 2.5e-20 s), and a version that kept only the couplings from the switching nets into the
+DAC path stopped the same ss_cold deck under KLU and under the default solver ("trouble with
+node vin" in one of them). On the same deck and builder the first reduction ran through at both
+corners. The runs also took about a quarter more CPU (96 s against 123 s on the deck with codes
+768 and 1020 at tt). The first reduction therefore stays, and keeping the kick is listed as
+open until those stops are understood.
 
 Front end on the level sweep
 ----------------------------
@@ -397,15 +380,15 @@ prints the drop and the number of loaded points beside the model's other paramet
 block's figures once came out split in two by one of ngspice's notes on stderr, so a block run
 now writes stdout and stderr to separate files.
 
-KLU on the reduced string with its control kick
------------------------------------------------
+KLU with the kick kept
+----------------------
 
-Once the reduced string kept the coupling from the control lines into the DAC path, the sparse
-matrix of a whole-converter run grew, and KLU took 80 s of CPU on the deck with codes 768 and
-1020 at tt against about 107 s for the default solver, with the same codes (runs by hand, one
-core each). KLU now comes first among the solver sets, and the default solver follows as the
-retry. A maximum step of 50 ns instead of 20 ns stopped that deck on its time step and was not
-taken.
+With the reduction that kept the control kick, KLU took 80 s of CPU on the deck with codes 768
+and 1020 at tt against about 107 s for the default solver, with the same codes, and it came
+first for one CI run. That run is the one in which the deck with codes 511 and 512 stopped under
+every set. With the first reduction back, the default solver comes first again and KLU last, as
+before. A maximum step of 50 ns instead of 20 ns stopped the 768 and 1020 deck on its time step
+and was not taken.
 
 Where the CPU of a conversion goes
 ----------------------------------
@@ -418,7 +401,6 @@ the cycle at the 20 ns step ceiling. A fifth of all points were rejected. The st
 the first conversion (0.77 us) is under 2 % of a two-conversion run, and the runs hold two
 conversions whatever the core count, so neither was worth cutting. Output bridge edges of
 300 ps instead of 100 ps gave the same CPU. The levers that were taken are XSPICE trtol 7 (about
-two fifths less CPU), KLU first (about a quarter less with the present reduction), trtol 7 in
-the comparator bench (30 % less) and the loaded level sweep only where it shows (half of a
-linearity run's CPU). The trim bench's second pass of sweeps measures the offset and gain
+two fifths less CPU), trtol 7 in the comparator bench (30 % less) and the loaded level sweep
+only where it shows (half of a linearity run's CPU). The trim bench's second pass of sweeps measures the offset and gain
 after trim, which the specification states, so it stays.

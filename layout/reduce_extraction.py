@@ -5,17 +5,9 @@ Magic writes every gate finger as a device of its own. The kit's model of a fing
 alone carries more edge capacitance than the same finger inside a multi-finger device, and
 the many devices and coupling capacitors make a whole-converter run several times slower.
 Fingers that share gate, bulk, model, length and the same pair of source and drain nets are
-written back as one device, with the widths, junction areas and perimeters summed.
-
-Every net falls in one of three classes by its name: the control lines that switch and their
-local complements, the high-impedance signal path (VDAC, the fine string, its selector, the row
-buses and the floating resistor bodies), and held nets, which a low impedance holds still during
-a trial (supplies, references, the coarse string, the trim ladders, VA, VB and VCM). Every
-coupling with a switching net on either side is kept, so a control edge still kicks VDAC, the
-fine taps, the row buses and the coarse nodes as drawn, and so is every coupling between two
-nets of the signal path. A coupling that has a held net on one side and no switching net is
-moved to ground on both of its nets, which keeps all of the capacitance and changes nothing
-while the held net stands still. A net of no known class stops the reduction.
+written back as one device, with the widths, junction areas and perimeters summed. A coupling
+capacitor between two nets of the DAC's signal path is kept. Every other coupling capacitor is
+moved to ground on both of its nets, which keeps all of the capacitance and errs slow.
 
 Usage: reduce_extraction.py EXTRACTED.spice OUTPUT.spice
 """
@@ -25,16 +17,8 @@ import sys
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUND = "VSS"
 
-# Control ports and the outputs of the string's own inverters
-SWITCHING = re.compile(r"^((COL|ROW|FINE|GAIN_SEL|OFFSET_CODE)\d+|(col|row|fine|offset_code)\d+_[bt]|gain_sel\d+_b)$")
-
-# VDAC, the fine string and its selector, the row buses, and Magic's names by position, which are
-# the floating resistor bodies and the inner taps of the offset ladder that its selector leaves unused
-SIGNAL = re.compile(r"^(VDAC|row\d+_(low|high)|fine_tap\d+|fine_low|fine_high|select\d+_\d+|net_[\d_]+)$")
-
-# Supplies, references driven through at most 10 Ohm, the coarse string and the trim ladders
-HELD = re.compile(r"^(VDD|VREFH|VREFL|VCM|VA|VB|coarse\d+|gain\d+|offset\d+|offset_select\d+_\d+)$")
-
+# Nets between which the coupling stays: the fine string, its selector, the row buses and VDAC
+SIGNAL_PATH = re.compile(r"^(VDAC|fine_tap\d+|fine_low|fine_high|select\d+_\d+|row\d_(low|high))$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
 
@@ -118,15 +102,8 @@ def merge(lines):
     return [mos_line(item) if isinstance(item, dict) else item for item in out]
 
 
-def net_class(net, where):
-    for name, pattern in (("switching", SWITCHING), ("signal", SIGNAL), ("held", HELD)):
-        if pattern.match(net):
-            return name
-    raise ReduceError(f"{where}: net {net} is in no class of coupling")
-
-
 def ground_couplings(lines):
-    """The netlist with every coupling capacitor between a held net and a net that does not switch moved to ground."""
+    """The netlist with every coupling capacitor off the signal path moved to ground on both nets."""
     out, grounded, inside = [], {}, False
     for number, line in enumerate(lines, 1):
         lowered = line.lower()
@@ -142,11 +119,7 @@ def ground_couplings(lines):
         if len(words) != 4:
             raise ReduceError(f"line {number}: a capacitor needs two nets and a value")
         first, second, farads = words[1], words[2], value(words[3], f"line {number}")
-        if GROUND in (first, second):
-            out.append(line)
-            continue
-        classes = {net_class(net, f"line {number}") for net in (first, second)}
-        if "switching" in classes or "held" not in classes:
+        if GROUND in (first, second) or (SIGNAL_PATH.match(first) and SIGNAL_PATH.match(second)):
             out.append(line)
             continue
         for net in (first, second):

@@ -66,57 +66,24 @@ class Merge(unittest.TestCase):
             with self.subTest(name), self.assertRaises(reduce_extraction.ReduceError):
                 reduce_extraction.merge(text.splitlines())
 
-    def test_control_kick_kept(self):
-        lines = """.subckt cell VDAC COL1 FINE3 VDD VSS VREFH
+    def test_couplings_off_the_signal_path_go_to_ground(self):
+        lines = """.subckt cell VDAC fine_tap3 COL1 coarse5 VSS
 C0 VDAC fine_tap3 2e-15
 C1 VDAC COL1 3e-15
-C2 VDAC fine3_t 1.6479e-16
-C3 fine3_b fine_tap3 1.5e-16
-C4 FINE3 select2_1 2e-16
-C5 col1_b coarse5 5e-16
-C6 row2_t row2_high 4e-16
-C7 gain_sel8_b gain8 1e-16
-C8 offset_code0_b VB 1e-16
-C9 COL1 col1_b 2e-15
-C10 VDD COL1 1e-16
-C11 fine_tap3 net_18_305_35_21 2e-17
+C2 COL1 coarse5 5e-16
+C3 coarse5 VSS 1e-15
+C4 fine_tap3 COL1 4e-15
 .ends cell""".splitlines()
         reduced = reduce_extraction.ground_couplings(lines)
-        self.assertEqual(reduced, lines)
-
-    def test_couplings_to_held_nets_go_to_ground(self):
-        lines = """.subckt cell VDAC VDD VSS VREFH VREFL
-C0 VDD VREFH 2e-15
-C1 net_18_305_35_21 VDD 5e-17
-C2 net_18_305_35_21 net_20_92_35_21 3e-17
-C3 VREFL net_20_92_35_21 1e-17
-C4 VDAC net_18_305_35_21 4e-17
-C5 VREFL VSS 1e-15
-C6 fine_tap3 coarse5 6e-17
-C7 coarse4 coarse5 2e-16
-C8 VDAC VA 1e-17
-.ends cell""".splitlines()
-        reduced = reduce_extraction.ground_couplings(lines)
-        for kept in ("C2 net_18_305_35_21 net_20_92_35_21 3e-17", "C4 VDAC net_18_305_35_21 4e-17", "C5 VREFL VSS 1e-15"):
-            self.assertIn(kept, reduced)
-        for name in ("C0", "C1", "C3", "C6", "C7", "C8"):
-            self.assertFalse(any(line.startswith(name + " ") for line in reduced), name)
+        self.assertIn("C0 VDAC fine_tap3 2e-15", reduced)
+        self.assertIn("C3 coarse5 VSS 1e-15", reduced)
         grounded = {line.split()[1]: float(line.split()[3]) for line in reduced if line.startswith("Cground")}
-        self.assertEqual(set(grounded), {"VDD", "VREFH", "VREFL", "net_18_305_35_21", "net_20_92_35_21", "fine_tap3",
-                                         "coarse4", "coarse5", "VDAC", "VA"})
-        self.assertAlmostEqual(grounded["VDD"], 2.05e-15)
-        self.assertAlmostEqual(grounded["VREFH"], 2e-15)
-        self.assertAlmostEqual(grounded["VREFL"], 1e-17)
-        self.assertAlmostEqual(grounded["net_18_305_35_21"], 5e-17)
-        self.assertAlmostEqual(grounded["net_20_92_35_21"], 1e-17)
-        self.assertAlmostEqual(grounded["coarse5"], 2.6e-16)
-        self.assertAlmostEqual(grounded["VDAC"], 1e-17)
+        self.assertEqual(set(grounded), {"VDAC", "COL1", "coarse5", "fine_tap3"})
+        self.assertAlmostEqual(grounded["VDAC"], 3e-15)
+        self.assertAlmostEqual(grounded["COL1"], 7.5e-15)
+        self.assertAlmostEqual(grounded["coarse5"], 0.5e-15)
+        self.assertAlmostEqual(grounded["fine_tap3"], 4e-15)
         self.assertTrue(all(line.split()[2] == "VSS" for line in reduced if line.startswith("Cground")))
-
-    def test_net_of_no_class_fails(self):
-        for text in ("C0 VDAC clk 1e-16", "C0 VDD a_12_40# 1e-16"):
-            with self.subTest(text), self.assertRaises(reduce_extraction.ReduceError):
-                reduce_extraction.ground_couplings([".subckt cell VDAC VDD", text, ".ends cell"])
 
     def test_garbled_capacitor_fails(self):
         for text in ("C0 VDAC COL1 lots", "C0 VDAC 3e-15"):
