@@ -225,19 +225,25 @@ final step is delmin/8, so Newton failed at every step size down to delmin. The 
 through with reltol 0.99e-4, or with 101 Ohm in place of the clock's 100 Ohm, so the stop came
 from where the steps fell around the bridge crossing and not from a weak node.
 
-The cause is the clock entering the logic through an analog threshold. The input bridge is
-evaluated after every converged step, and the co-simulated logic is irreversible, so every
-clock edge became a logic event at whichever trial step first crossed VDD/2, with the
-rejected trials in between. CLK, RST_N, STCONV and the trim words now reach the logic as logic
-from a d_source with exact edge times (benches/adc.py writes its vector file into each run
-folder), and the latch takes its clock through an output bridge, which stands for the clock
-buffer. Only COMP still crosses a threshold into the logic. The deck that stopped now runs
-through under the first solver set with the same codes (768 and 1020), and so do the
-rail-input deck (codes 1023, 512 and 0) and the deck with codes 3 and 130 that had stopped at
-4.6157 us once ngspice's XSPICE truncation tolerance was raised (runs by hand on the
-extracted string at tt, 2026-12-25). Every whole-converter bench prints solver_retries, which
-a row of the project's own holds at 0 at every corner the bench runs at. The retry stays as a
-net and keeps every log.
+The first suspect was the clock entering the logic through an analog threshold. The input
+bridge is evaluated after every converged step, and the co-simulated logic is irreversible, so
+every clock edge became a logic event at whichever trial step first crossed VDD/2. CLK, RST_N,
+STCONV and the trim words now reach the logic as logic from a d_source with exact edge times
+(benches/adc.py writes its vector file into each run folder), and only COMP still crosses a
+threshold into the logic. The deck that stopped then ran through under the first solver set
+with the same codes (768 and 1020), and so did the rail-input deck (codes 1023, 512 and 0) and
+the deck with codes 3 and 130 that had stopped at 4.6157 us once ngspice's XSPICE truncation
+tolerance was raised (runs by hand on the extracted string at tt, 2026-12-25).
+
+That was not the whole cause. Stops of the same signature stayed at clock edges: one run in 55
+in the next CI run, and six in the 8-core run on a904fa5 (four at ss_cold in the convert,
+overrange and agreement benches, one in the trim bench), each of which ran through on a retry.
+With the latch clocked straight from the output bridge's 100 ps edge, the run with codes 511
+and 512 at ff_hot stopped at the same instant under all four solver sets, once with the reduced
+string that kept the control kick. The latch now takes its clock through the bridge and 1 kOhm,
+as the comparator bench drives it, which let that deck run through. Every whole-converter bench
+prints solver_retries, which rows of the project's own hold at 0 at every corner the bench runs
+at, and they are listed as open. The retry stays as a net and keeps every log.
 
 Truncation tolerance with XSPICE devices
 ----------------------------------------

@@ -15,7 +15,9 @@ from ``signoff run`` as ``make test`` calls it, in the CI run of 2026-12-25 on a
 commit 4c21275, except the rows of the real-number model, the logic and the trim steps, which
 come from the CI run of 2026-12-25 on commit 9c8e70b (the first with the model). Model
 figures come from the real-number model fed by block runs of the extracted string and the
-schematic comparator at the same corner and sample.
+schematic comparator at the same corner and sample. The review of the signed-off build raised
+RF16 to RF23, and their runs are the 8-core run of ``make test`` on a clean clone of commit
+a904fa5 (2026-12-25) unless the row names another.
 
 .. list-table::
    :header-rows: 1
@@ -176,17 +178,24 @@ schematic comparator at the same corner and sample.
        and the transistors convert a pair a quarter LSB either side of each. A pair whose
        transistor codes differ from the model's is counted in model_bracket_misses, which a
        row of the project's own holds at 0. The convert bench keeps the eight DC inputs.
-     - @RF16@
+     - Agreement bench in the 8-core run on a904fa5: worst code difference 1, 0 and 1 LSB and
+       bracket misses 1, 0 and 4 at tt, ss_cold and ff_hot. The check now fails where the
+       model is off by more than a quarter LSB: at tt near full scale, and at ff_hot at codes
+       400, 512 and 1022. Listed in the pending list.
    * - RF17
      - The reduction of the extracted string grounded the coupling from the control lines
        and their local complements into VDAC, the fine taps and the row buses, so every
        extracted run missed the kick of a trial's own control edge.
      - Settling, the DAC time constant and the model's tau were taken without the kick
-     - Every net of the string is classed by name as switching, DAC path or quiet, and only
-       a coupling between two quiet nets is moved to ground (4834 of Magic's 5094 couplings
-       between signal nets are kept, against 182 before). A test case keeps a control-to-VDAC
-       coupling, and a net of no class stops the reduction.
-     - @RF17@
+     - Not built yet. A reduction that kept every coupling with a switching net (3165
+       couplings against 182) settled 15 ns faster at ss_cold, which showed that grounding
+       the kick had erred slow, but it made the whole-converter run with codes 511 and 512
+       stop on its time step under every solver set, at ff_hot and at ss_cold, and so did a
+       version with only the switching-to-DAC couplings. The first reduction stays until
+       those stops are understood (design notes, pending list).
+     - settling at ss_cold with the kick kept (signoff sim, both configurations): 605 ns
+       against 620.1 ns. Convert runs with codes 511 and 512 by hand at ss_cold and ff_hot:
+       stopped with the kick kept, ran through with the first reduction.
    * - RF18
      - Whole-converter runs stopped with a time step of 2.5e-20 s 0.3 ns into a clock edge,
        where the clock crossed the logic's input bridge, and leaned on a retry under other
@@ -198,7 +207,9 @@ schematic comparator at the same corner and sample.
        project's own. The decks run at XSPICE trtol 7.
      - The deck that stopped (codes 768 and 1020 at tt) runs through with the same codes,
        as do the rail-input deck and a deck that had stopped at trtol 7 (runs by hand).
-       @RF18@
+       In the 8-core run on a904fa5, six runs still needed a retry (convert 2,
+       overrange 2 and agreement 1 at ss_cold, trim 1 at tt), so the class is not mended; the
+       retry rows are listed in the pending list with the stops that they show.
    * - RF19
      - make test took 269 CPU minutes on 8 cores, and no complete two-core CI run had been
        made.
@@ -206,7 +217,9 @@ schematic comparator at the same corner and sample.
      - XSPICE trtol 7 in the whole-converter and comparator decks, and a run's logic inputs
        as events, which cut one two-conversion deck at tt from about 150 s to about 90 s of
        CPU on the first reduction. Every locked row keeps its corners, samples and inputs.
-     - @RF19@
+     - 8-core run on a904fa5: 176.5 minutes of CPU for the tests and signoff/konlad.toml,
+       over the 150 minutes, listed in the pending list. The two-core run is recorded in the
+       README.
    * - RF20
      - Model terms typed where they should be measured: the plate sizes in the offset block,
        a fixed 20 ns control delay, the DAC time constant from the 63 % point of one step,
@@ -218,7 +231,10 @@ schematic comparator at the same corner and sample.
        the control delay from CLK at VDD/2 to the switch's gate, and the model takes it. The
        DAC time constant is fitted to the tail of the step from the clock edge. The settling
        bench drives ROW, COL and FINE the same way and counts each step from its clock edge.
-     - @RF20@
+     - Agreement bench in the 8-core run on a904fa5: control delay 1.16, 1.20 and 1.13 ns and
+       DAC time constant from the tail 39.2, 57.0 and 24.4 ns at tt, ss_cold and ff_hot, with Cin
+       and Cg read from the netlist (1502.9 and 7.612 fF). Settling in the same run, counted
+       from the clock edge: 621.1 ns at ss_cold.
    * - RF21
      - The model's 1024 levels came from the string with nothing on VDAC, so the front
        end's leakage at ff_hot was missing from them.
@@ -227,7 +243,9 @@ schematic comparator at the same corner and sample.
        sweep runs where the drop at tap 0 shows the leakage (over 0.001 LSB), which is at
        ff_hot. At tt and ss_cold it is left out, which bounds the missed leakage at about
        0.03 and 0.01 LSB (design notes, pending list).
-     - @RF21@
+     - Linearity without mismatch at ff_hot (signoff sim): worst INL 0.455 LSB against 0.305
+       LSB without the front end; 20 samples in the 8-core run on a904fa5: worst INL 0.603 LSB
+       at ff_hot.
    * - RF22
      - The layout's only fault drew one coarse unit with a second PCell at one special-cased
        position, a slip that no loop of the script would make.
@@ -236,7 +254,8 @@ schematic comparator at the same corner and sample.
        column on the right as the next unit in every row, forgetting that odd rows run
        reversed. LVS refuses it on connectivity (93 rppd in the layout against 95, and 43
        unmatched nets). The first fault stays.
-     - @RF22@
+     - signoff run of signoff/string.toml on aaf71dc: both layout faults caught by LVS, and
+       the unpatched string DRC-clean and LVS-matched.
    * - RF23
      - The string's layout script routes by a channel router of its own, its Metal4 control
        trunks cross the fine string and the selector rows, and about two fifths of its box

@@ -41,36 +41,40 @@ simulates its extracted netlist. The other blocks are schematics so far.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-25 on commit aa7f190
-(`make test`, which calls `signoff run` on signoff/konlad.toml and signoff/string.toml)
-unless its row names another run. Both configurations end with SIGNOFF PASS. The string is
-simulated as its extracted layout (Magic's capacitance extraction, reduced for simulation)
-and every other analog block as its schematic, with the logic running in ngspice by d_cosim.
-Rows marked model come from the real-number model (model/konlad_model.sv), fed by block runs
-of the extracted string and the schematic comparator at the same corner and mismatch sample.
-Open items are in signoff/pending, and doc/datasheet.rst describes the converter for an
-integrator.
+Every figure below comes from one run of `make test` on a clean clone of commit a904fa5 on
+2026-12-25, on 8 cores (called the 8-core run below), unless its row names another run. That
+commit holds the same circuits, decks and benches as this one. signoff/konlad.toml ends
+SIGNOFF OPEN there once the pending list of cb041cf is applied: every row that fails is a
+project row of the solver retries or the model's transitions, listed in signoff/pending. The
+string is simulated as its extracted layout (Magic's capacitance extraction, reduced for
+simulation) and every other analog block as its schematic, with the logic running in ngspice
+by d_cosim. Rows marked model come from the real-number model (model/konlad_model.sv), fed by
+block runs of the extracted string and the schematic comparator at the same corner and
+mismatch sample. Open items are in signoff/pending, and doc/datasheet.rst describes the
+converter for an integrator.
 
 | Figure | Limit | Result | Margin | Where | Netlist |
 |---|---|---|---|---|---|
-| Worst DNL, 20 mismatch samples a corner | 0.5 LSB | 0.101, 0.101 and 0.151 LSB | 0.349 LSB | tt, ss_cold, ff_hot | model, extracted string |
+| Worst DNL, 20 mismatch samples a corner | 0.5 LSB | 0.050 to 0.201 LSB | 0.299 LSB | ff_hot | model, extracted string |
 | Missing codes, 20 mismatch samples a corner | 0 | 0 | | every corner | model, extracted string |
-| Worst INL after trim, endpoint fit, 20 mismatch samples a corner | 1 LSB | 0.355, 0.381 and 0.520 LSB | 0.480 LSB | tt, ss_cold, ff_hot | model, extracted string |
+| Worst INL after trim, endpoint fit, 20 mismatch samples a corner | 1 LSB | 0.150 to 0.603 LSB | 0.397 LSB | ff_hot | model, extracted string |
 | Worst DNL without mismatch | 0.5 LSB | 0.051 LSB | 0.449 LSB | tt | model, extracted string |
-| Worst model code minus transistor code, eight DC inputs | 1 LSB | 1 LSB | 0 | every corner | model and extracted string |
-| SFDR, coherent 4096-point sine (stretch) | 68 dB | 84.0 to 84.6 dB | 16.0 dB | tt | model, extracted string |
+| Worst model code minus transistor code, pairs a quarter LSB either side of four model transitions | 1 LSB | 1 LSB at tt and ff_hot, 0 at ss_cold | 0 | tt, ff_hot | model and extracted string |
+| Pairs whose transistor codes differ from the model's (project row) | 0 | 1 at tt, 0 at ss_cold, 4 at ff_hot | missed, pending | ff_hot | model and extracted string |
+| SFDR, coherent 4096-point sine (stretch) | 68 dB | 82.95 to 84.22 dB | 14.95 dB | ff_hot | model, extracted string |
 | Eight DC inputs after trim, worst error | 1 LSB | 0 LSB | 1 LSB | tt | extracted string |
 | Eight DC inputs with the typical words, worst error | 2 LSB | 0 at tt and ss_cold, 1 LSB at ff_hot | 1 LSB | every corner | extracted string |
-| VDD current at 50 kS/s | 200 uA | 49.0 uA | 151 uA | tt | extracted string |
+| VDD current at 50 kS/s | 200 uA | 48.98 uA | 151 uA | tt | extracted string |
 | Wrong decisions at +/-390 uV, 20 mismatch samples | 0 | 0 at every corner | | every corner | schematic |
-| Worst coarse-row step settled to 0.25 LSB | 700 ns | 620.1 ns in both configurations | 80 ns | ss_cold | extracted string |
+| Worst coarse-row step settled to 0.25 LSB, steps counted from the clock edge | 700 ns | 621.1 ns | 78.9 ns | ss_cold | extracted string |
 | CMFB phase margin, worst of the three preamps | 60 deg | 65.4 deg | 5.4 deg | ss_cold | schematic |
 | Bias start-up from VDD at 90 % | 20 us | 0.93 us | 19.1 us | ss_cold | schematic |
-| Logic bench and reset test failures | 0 | 0 (36146 checks) | | Icarus | RTL and model |
+| Logic bench and reset test failures | 0 | 0 | | Icarus | RTL and model |
 | Setup and hold slack of the routed logic, slow and fast, 5 % derate | 0 ns | 68.2 and 0.18 ns | 0.18 ns | OpenROAD flow | routed logic |
 | Routing violations of the routed logic | 0 | 0 | | OpenROAD flow | routed logic |
 | Rail inputs that do not give code 0 or 1023 | 0 | 0 | | every corner | extracted string |
-| Conversion right after a rail input, worst error | 1 LSB at tt, 2 LSB | 0 LSB at tt, 1 LSB | 1 LSB | | extracted string |
+| Conversion right after a rail input, worst error | 1 LSB at tt, 2 LSB | 0 LSB at tt, 1 LSB | 1 LSB | ff_hot | extracted string |
+| Whole-converter runs that needed a second solver set (project rows) | 0 | convert 2, overrange 2 and agreement 1 at ss_cold, trim 1 at tt, supply 0 | missed, pending | ss_cold | extracted string |
 | Auto-zero time constant of the top plates | 100 ns | 44.0 ns | 56 ns | ss_cold | schematic |
 | Preamp-chain input noise from .noise (stretch, an estimate) | 100 uV | 102 to 146 uV | missed by 46 uV | ff_hot | schematic |
 | Offset and gain error before trim | | 0.36 and 0.29 LSB | | tt | extracted string |
@@ -81,44 +85,31 @@ integrator.
 | Extra step at a segment boundary | 0.1 LSB | 0.065 LSB | 0.035 LSB | ff_hot | extracted string |
 | Endpoint INL of the coarse nodes, 20 mismatch samples | 0.5 LSB | 0.357 LSB | 0.143 LSB | tt | extracted string |
 | Coarse-node bow from switch leakage | 0.15 LSB | 0.100 LSB | 0.050 LSB | ff_hot | extracted string |
-| Wire and via drop on string-current paths, at 40 uA | 0.05 LSB | 0.040 LSB (0.785 Ohm, VREFH feed) | 0.010 LSB | drawn geometry | layout |
-| DRC errors in the kit's deck, LVS | 0, match | 0, match (581 devices) | | | layout |
+| Wire and via drop on string-current paths, at 40 uA | 0.05 LSB | 0.040 LSB (0.785 Ohm, VREFH feed) | 0.010 LSB | drawn geometry | layout (signoff run of signoff/string.toml on aaf71dc) |
+| DRC errors in the kit's deck, LVS, and the two layout faults | 0, match, caught | 0, match, both caught by LVS | | | layout (signoff run of signoff/string.toml on aaf71dc) |
 | LU.b, largest distance from N+ to a substrate tie | 20 um | 10.8 um | 9.2 um | | layout (make rules) |
 | Wide-metal spacing violations (M1.e, M1.f, Mn.e, Mn.f) | 0 | 0 | | | layout (make rules) |
 
 The trim words found at tt and 27 C are offset 9 and gain 9 (trim/words, written by
-`make trim`). The drawn string is 315.6 x 465.0 um (doc/plots/konlad_string_layout.png), and
-the routed logic is 7156 um2 of standard cells drawing 9.3 uW at the flow's fast corner.
-The four planted faults (a CMFB capacitor tied to VSS, a coarse unit drawn long, the fine
-units typed ten times too long, and the odd-row column mirror dropped) are each caught by
-the row that their [[fault]] entry names.
+`make trim`). The model's block runs measured a DAC time constant, fitted to the tail of a step,
+of 39.2, 57.0 and 24.4 ns and a control delay from the clock edge to the switch of 1.16, 1.20 and
+1.13 ns at tt, ss_cold and ff_hot (agreement bench). The drawn string is 315.6 x 465.0 um
+(doc/plots/konlad_string_layout.png), and the routed logic is 7156 um2 of standard cells drawing
+9.3 uW at the flow's fast corner. The planted faults (a CMFB capacitor tied to VSS, a coarse unit
+drawn long, the odd-row reversal dropped from the array's links, the fine units typed ten times
+too long, and the odd-row column mirror dropped from the logic) are each caught by the row or
+check that their [[fault]] entry names.
 
-The CI run on aa7f190 took 41.6 minutes of wall time and 269 minutes of CPU (user and
-system) on 8 cores, which is over the 200 minutes that `make test` is held to (listed in
-signoff/pending). The host's speed moved during the day: one two-conversion deck took 127 s
-of CPU in the morning and 177 s on the idle machine right after that run. The CI run on
-9c8e70b, with the same benches but KLU in the whole-converter decks and a 5 ns step in the
-comparator bench, took 27.2 minutes and 192 minutes of CPU. A CI run restricted to two cores
-(taskset, on 97a48fd) stopped after 80 minutes on time steps under KLU, so no complete
-two-core run has been made. Whole-converter conversions are three quarters of the CPU: the
-trim bench converts 48 inputs, and the convert and agreement benches each convert the eight
-DC inputs at every corner. The wall time of each bench in the aa7f190 run, from the first
-to the last file written in its run folders, with `signoff run` sharing the 8 cores among
-them:
+## CPU and time on two cores
 
-| Bench | Runs | Wall time |
-|---|---|---|
-| trim | 1 (22 ngspice runs inside, two conversions each) | 38.1 min |
-| linearity | 61 (3 corners x 20 samples, and tt without mismatch) | 13.8 min |
-| comparator | 60 (3 corners x 20 samples) | 11.4 min |
-| agreement | 3 (four whole-converter runs and three block runs inside each) | 10.8 min |
-| supply | 1 | 9.6 min |
-| convert | 3 | 9.3 min |
-| flow | 1 | 6.0 min |
-| overrange | 3 | 5.6 min |
-| string_dc | 3 | 4.7 min |
-| settling | 1 | 3.1 min |
-| trim_steps, spectrum, string_inl, startup, cmfb, az_leakage, noise, logic | 3, 3, 20, 3, 3, 1, 3, 1 | 1.1 min or less each |
+The 8-core run took 26.3 minutes of wall time and 176.5 minutes of CPU (user and system) for
+the tests and signoff/konlad.toml; make stopped there, before signoff/string.toml, which took
+3.0 minutes of CPU in its run on aaf71dc. That is over the 150 minutes that `make test` is held
+to (signoff/pending). The whole-converter runs took 115 minutes of it: trim 45, agreement 27,
+convert 25, overrange 15 and supply 3. One two-conversion run at tt took 103 s of CPU on average
+in the convert bench of that run, with all 8 cores busy, and about 75 to 96 s alone on a core
+(runs by hand). Six runs needed a retry, which added about 15 minutes. The two-core run is
+recorded below when it has ended.
 
 ## Set-up
 
