@@ -355,3 +355,9 @@ Unless a row says otherwise, every figure comes from the CI run of 2026-12-25 on
 clone of commit aa7f190 (``make test``, which runs ``signoff run`` on signoff/konlad.toml
 and signoff/string.toml). Both configurations ended with SIGNOFF PASS. The electrical and
 trim tables and the plots are generated from that run's spec folder by ``make datasheet``.
+
+The model has changed since that run. Its levels now include the front end's leakage at ff_hot,
+its control delay and DAC time constant are measured in block runs, and the agreement check
+converts pairs around the model's own transitions. The README gives the figures of the 8-core
+run on a904fa5, which this datasheet has not yet been regenerated from. There the worst INL over
+20 samples is 0.603 LSB at ff_hot, against 0.520 LSB above.
