@@ -108,21 +108,26 @@ def read_columns(path, count):
         raise BenchError(f"{path}: not a number") from None
 
 
-def read_loaded(path):
-    """VDAC at every fine tap of the loaded segments, one row a segment.
-
-    The sweep moves the fine tap in fractional steps, and only the whole taps are kept.
-    """
+def read_pairs(path, meaning):
+    """The rows of a two-column wrdata file as pairs of numbers."""
     try:
         rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}") from None
     if any(len(row) != 2 for row in rows):
-        raise BenchError(f"{path}: expected rows of a fine tap and a level")
+        raise BenchError(f"{path}: expected rows of {meaning}")
     try:
-        points = [(float(row[0]), float(row[1])) for row in rows]
+        return [(float(row[0]), float(row[1])) for row in rows]
     except ValueError:
         raise BenchError(f"{path}: not a number") from None
+
+
+def read_loaded(path):
+    """VDAC at every fine tap of the loaded segments, one row a segment.
+
+    The sweep moves the fine tap in fractional steps, and only the whole taps are kept.
+    """
+    points = read_pairs(path, "a fine tap and a level")
     whole = [(tap, level) for tap, level in points if abs(tap - round(tap)) < 1e-6]
     if len(whole) != len(LOADED_SEGMENTS) * TAPS or any(round(tap) != index % TAPS for index, (tap, _) in enumerate(whole)):
         raise BenchError(f"{path}: expected fine taps 0 to {TAPS - 1} in each of {len(LOADED_SEGMENTS)} segments")
@@ -272,16 +277,8 @@ def cap_ratio(netlist):
 
 def read_step(path):
     """Time and VDAC from the DAC block's wrdata file."""
-    try:
-        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    if any(len(row) != 2 for row in rows):
-        raise BenchError(f"{path}: expected rows of a time and a level")
-    try:
-        return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
-    except ValueError:
-        raise BenchError(f"{path}: not a number") from None
+    points = read_pairs(path, "a time and a level")
+    return [moment for moment, _ in points], [level for _, level in points]
 
 
 def extrapolated_final(time, value, spacing):
