@@ -126,6 +126,38 @@ def stimulus(count, words):
     return "\n".join(lines) + "\n"
 
 
+# Breakpoints after the clock edges
+# d_cosim runs the logic at the end of every trial step and cannot take that back. After each
+# clock edge ngspice first tried a step of 2 ns, longer than the logic's 1 ns output delay, so
+# the logic's outputs fell inside a step that was then cut; where Newton failed on that first
+# step, it failed at every smaller step down to the minimum and the run stopped 'cause
+# unrecorded'. A breakpoint halfway to the logic's outputs holds the first step after each edge
+# to a tenth of that, and every deck that had stopped ran through (design notes).
+BRIDGES = ROOT / "spice" / "konlad_bridges.sp"
+
+
+def logic_delay(text=None):
+    """The logic's output delay, from the .param line of the bridges file."""
+    text = BRIDGES.read_text() if text is None else text
+    match = re.search(r"(?m)^\.param\s+logic_delay\s*=\s*([0-9.]+)(p|n)?\s*$", text)
+    if not match:
+        raise BenchError(f"{BRIDGES} has no readable logic_delay")
+    return float(match[1]) * {"p": 1e-12, "n": 1e-9, None: 1.0}[match[2]]
+
+
+def clock_marks(count, delay):
+    """pwl points of an unloaded copy of CLK whose edges end halfway to the logic's outputs."""
+    stop = read_time(count - 1) + PERIOD
+    points, level, edge = ["0 {vdd}"], 1, 1
+    while edge * PERIOD / 2 < stop:
+        moment = edge * PERIOD / 2
+        points.append(f"{moment:.15e} {'{vdd}' if level else 0}")
+        level = 1 - level
+        points.append(f"{moment + delay / 2:.15e} {'{vdd}' if level else 0}")
+        edge += 1
+    return " ".join(points)
+
+
 def deck(corner, levels, words, supply_window=None, options=None):
     """Deck text for back-to-back conversions of the given input voltages."""
     options = options or SOLVER_OPTIONS[0]
@@ -143,7 +175,7 @@ def deck(corner, levels, words, supply_window=None, options=None):
         f"* Konlad whole converter at {corner.name}, {len(levels)} conversions",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        (ROOT / "spice" / "konlad_bridges.sp").read_text(),
+        BRIDGES.read_text(),
         (ROOT / "spice" / "konlad_comparator.sp").read_text(),
         (ROOT / "spice" / "konlad_adc.sp").read_text(),
         f".options {options}",
@@ -155,6 +187,8 @@ def deck(corner, levels, words, supply_window=None, options=None):
         f"vin vin_source 0 pwl({pwl_input(levels, corner.vrefl, corner.vrefh)})",
         "rin vin_source vin 1k",
         f"ibias vdd ibias {ramp('5u')}",
+        f"vclock_marks clock_marks 0 pwl({clock_marks(len(levels), logic_delay())})",
+        "rclock_marks clock_marks 0 1meg",
         f"astimulus [{' '.join(LOGIC_INPUTS)}] konlad_stimulus",
         f'.model konlad_stimulus d_source(input_file="{STIMULUS}")',
         "xadc vdd 0 vin vrefh vrefl ibias clk rst_n stconv to3 to2 to1 to0 tg3 tg2 tg1 tg0",

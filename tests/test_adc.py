@@ -315,6 +315,41 @@ class Stimulus(unittest.TestCase):
         moments = [moment for moment, _ in self.vectors()]
         self.assertEqual(moments, sorted(set(moments)))
 
+
+class ClockMarks(unittest.TestCase):
+    def points(self, count=2, delay=1e-9):
+        fields = adc.clock_marks(count, delay).split()
+        return [(float(fields[index]), fields[index + 1]) for index in range(0, len(fields), 2)]
+
+    def test_each_clock_edge_has_a_mark_half_the_delay_after_it(self):
+        clock = [moment for moment, state in Stimulus.vectors(Stimulus())[1:] if moment >= adc.PERIOD / 2 - 1e-15]
+        edges = [moment for moment, _ in self.points()[1::2]]
+        marks = [moment for moment, _ in self.points()[2::2]]
+        self.assertEqual(len(edges), len(marks))
+        self.assertEqual([f"{moment:.15e}" for moment in edges],
+                         [f"{moment:.15e}" for moment in clock if any(abs(moment - edge) < 1e-15 for edge in edges)])
+        for edge, mark in zip(edges, marks):
+            self.assertAlmostEqual(mark - edge, 0.5e-9, delta=1e-16)
+
+    def test_marks_follow_the_clock_level(self):
+        points = self.points()
+        self.assertEqual(points[0], (0.0, "{vdd}"))
+        self.assertEqual([level for _, level in points[1:5]], ["{vdd}", "0", "0", "{vdd}"])
+
+    def test_times_rise(self):
+        moments = [moment for moment, _ in self.points()]
+        self.assertEqual(moments, sorted(set(moments)))
+
+    def test_delay_read_from_the_bridges(self):
+        self.assertAlmostEqual(adc.logic_delay(".param logic_delay=1n\n"), 1e-9, delta=1e-21)
+        self.assertAlmostEqual(adc.logic_delay(".param logic_delay=500p\n"), 5e-10, delta=1e-21)
+        self.assertAlmostEqual(adc.logic_delay(), 1e-9, delta=1e-21)
+
+    def test_missing_or_garbled_delay_fails(self):
+        for text in ("", ".param logic_delay=fast\n", "* .param logic_delay=1n\n"):
+            with self.assertRaises(adc.BenchError, msg=text):
+                adc.logic_delay(text)
+
 def printed(function, *arguments):
     import contextlib
     import io
