@@ -126,35 +126,38 @@ def stimulus(count, words):
     return "\n".join(lines) + "\n"
 
 
-# Breakpoints after the clock edges
-# d_cosim runs the logic at the end of every trial step and cannot take that back. After each
-# clock edge ngspice first tried a step of 2 ns, longer than the logic's 1 ns output delay, so
-# the logic's outputs fell inside a step that was then cut; where Newton failed on that first
-# step, it failed at every smaller step down to the minimum and the run stopped 'cause
-# unrecorded'. A breakpoint halfway to the logic's outputs holds the first step after each edge
-# to a tenth of that, and every deck that had stopped ran through (design notes).
+# The clock as an analog waveform
+# The latch's clock buffer takes CLK as an analog waveform with the output bridges' edges, from a
+# pwl source, so that every clock edge starts and ends on a breakpoint. d_cosim runs the logic at
+# the end of every trial step and cannot take that back. With the latch clocked from an output
+# bridge inside the converter, ngspice first tried a step of 2 ns after each clock edge, longer
+# than the logic's 1 ns output delay, and the bridge's edge began at the first step after the
+# clock event and ended on no breakpoint; where Newton failed on such a step, it failed at every
+# smaller step down to the minimum and the run stopped 'cause unrecorded'. From the pwl edge the
+# first step after a clock edge is at most a tenth of the edge, and every deck that had stopped
+# ran through (design notes).
 BRIDGES = ROOT / "spice" / "konlad_bridges.sp"
 
 
-def logic_delay(text=None):
-    """The logic's output delay, from the .param line of the bridges file."""
+def clock_edge(text=None):
+    """Rise time of the logic's output bridges, from the konlad_logic_out model in the bridges file."""
     text = BRIDGES.read_text() if text is None else text
-    match = re.search(r"(?m)^\.param\s+logic_delay\s*=\s*([0-9.]+)(p|n)?\s*$", text)
+    match = re.search(r"(?m)^\.model\s+konlad_logic_out\s+dac_bridge\b.*\st_rise\s*=\s*([0-9.]+)(p|n)?(?:\s|$)", text)
     if not match:
-        raise BenchError(f"{BRIDGES} has no readable logic_delay")
+        raise BenchError(f"{BRIDGES} has no readable t_rise of konlad_logic_out")
     return float(match[1]) * {"p": 1e-12, "n": 1e-9, None: 1.0}[match[2]]
 
 
-def clock_marks(count, delay):
-    """pwl points of an unloaded copy of CLK whose edges end halfway to the logic's outputs."""
+def analog_clock(count, edge):
+    """pwl points of CLK as an analog waveform, high from the start, each edge taking edge seconds."""
     stop = read_time(count - 1) + PERIOD
-    points, level, edge = ["0 {vdd}"], 1, 1
-    while edge * PERIOD / 2 < stop:
-        moment = edge * PERIOD / 2
+    points, level, index = ["0 {vdd}"], 1, 1
+    while index * PERIOD / 2 < stop:
+        moment = index * PERIOD / 2
         points.append(f"{moment:.15e} {'{vdd}' if level else 0}")
         level = 1 - level
-        points.append(f"{moment + delay / 2:.15e} {'{vdd}' if level else 0}")
-        edge += 1
+        points.append(f"{moment + edge:.15e} {'{vdd}' if level else 0}")
+        index += 1
     return " ".join(points)
 
 
@@ -187,11 +190,10 @@ def deck(corner, levels, words, supply_window=None, options=None):
         f"vin vin_source 0 pwl({pwl_input(levels, corner.vrefl, corner.vrefh)})",
         "rin vin_source vin 1k",
         f"ibias vdd ibias {ramp('5u')}",
-        f"vclock_marks clock_marks 0 pwl({clock_marks(len(levels), logic_delay())})",
-        "rclock_marks clock_marks 0 1meg",
+        f"vclock_analog clk_analog 0 pwl({analog_clock(len(levels), clock_edge())})",
         f"astimulus [{' '.join(LOGIC_INPUTS)}] konlad_stimulus",
         f'.model konlad_stimulus d_source(input_file="{STIMULUS}")',
-        "xadc vdd 0 vin vrefh vrefl ibias clk rst_n stconv to3 to2 to1 to0 tg3 tg2 tg1 tg0",
+        "xadc vdd 0 vin vrefh vrefl ibias clk clk_analog rst_n stconv to3 to2 to1 to0 tg3 tg2 tg1 tg0",
         "+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc konlad_adc",
         f".save {saves}",
         f".tran 2n {stop:.12g} 0 20n uic",

@@ -245,6 +245,47 @@ as the comparator bench drives it, which let that deck run through. Every whole-
 prints solver_retries, which rows of the project's own hold at 0 at every corner the bench runs
 at, and they are listed as open. The retry stays as a net and keeps every log.
 
+The cause was the first step after each clock edge. Run through ngspice's shared library with a
+callback on every step (2026-12-25, convert deck at ss_cold with codes 3 and 130, which stopped
+at 5.38462 us, the falling edge of cycle 4), the last accepted point was the clock edge itself,
+and the first step tried from it was 2 ns, longer than the logic's 1 ns output delay. Newton
+failed on it, and then on every step cut by eight from it down to 2.5e-20 s. At the edges that
+ran through, the same 2 ns step converged and was cut by its truncation error. d_cosim runs the
+logic at the end of every trial step, converged or not, and cannot take that back: with a step
+longer than the logic's delay, the logic's outputs fall inside the step, d_cosim asks for a
+shorter one, and the logic has already moved on. The stop sat on a knife edge: altering the
+latch clock's 1 kOhm to 1000.001 Ohm at the point before the edge let the same run through,
+and altering it to 1000 Ohm did not. Capping the first step after every clock edge by the
+callback at 50 ps, 150 ps or 0.5 ns let all five decks that had stopped run through (the deck
+above under the first and second solver sets, and with abstol 1e-11, vntol 1e-5 or rshunt
+1e12, which each had stopped at another clock edge). Capping only the edge that had stopped, at
+any of 0.1, 0.5, 0.9, 1.1 or 1.5 ns, took the run past it, and two of those runs then stopped at
+a later falling edge that was left uncapped (at 19.23 and 30.00 us). Setting the step of .tran
+to 0.5 ns instead did not cap every first step, and one of the five decks still stopped.
+
+A first mend gave each deck an unloaded copy of CLK whose edges ended 0.5 ns after the clock's,
+so that ngspice put a breakpoint there and took a first step of 50 ps after every edge. The
+five decks ran through, the convert, agreement and over-range benches at ss_cold needed no
+retry with the same codes, and a run's CPU fell by about a fifth (296 s for the four convert
+decks at ss_cold against 570 s with their two retries). In the next 8-core run of make test
+(clean clone of 3c008a7) one trim run of 57 whole-converter runs still stopped, 138 ps after a
+rising clock edge, again with every step from that point failing. There the step trace showed
+the other half of the cause: the latch's clock came from an output bridge inside the
+converter, and a dac_bridge starts its ramp at the first time step after its input event and
+ends it on no breakpoint, so ngspice stepped across the end of the latch's clock edge at 138 ps
+with an 87 ps step.
+
+The mend is in the deck builder and the converter's netlist. konlad_adc takes the pin CLK twice:
+as logic for the SAR logic, from the d_source, and as an analog waveform, CLK_ANALOG, for the
+latch's clock buffer (1 kOhm stands for it). The deck drives CLK_ANALOG from a pwl source with
+the same edge times and the output bridges' 100 ps edges, so that every clock edge starts and
+ends on a breakpoint and the first step after it is at most 10 ps. The five ss_cold decks and
+the trim deck that had stopped ran through with no copy of the marks (runs by hand), and so did
+the trim bench at tt (24 runs, the same words 9 and 9, the same offset and gain before and after
+trim, error 0 LSB) and the convert bench at ss_cold, with no retry (signoff sim, 2026-12-25).
+The trim bench took 1884 s of CPU against 1824 s without its retry in the 8-core run, so the
+analog clock costs about 3 % over the marks. The retry stays as a net.
+
 Truncation tolerance with XSPICE devices
 ----------------------------------------
 

@@ -202,14 +202,22 @@ a904fa5 (2026-12-25) unless the row names another.
        solver sets, which did not mend every such stop.
      - Whole-converter runs depended on a retry, and the XSPICE trtol lever was blocked
      - CLK, RST_N, STCONV and the trim words reach the logic as logic events from a
-       d_source, and the latch takes its clock through an output bridge (design notes).
-       Every whole-converter bench prints solver_retries, held at 0 by rows of the
-       project's own. The decks run at XSPICE trtol 7.
-     - The deck that stopped (codes 768 and 1020 at tt) runs through with the same codes,
-       as do the rail-input deck and a deck that had stopped at trtol 7 (runs by hand).
-       In the 8-core run on a904fa5, six runs still needed a retry (convert 2,
-       overrange 2 and agreement 1 at ss_cold, trim 1 at tt), so the class is not mended; the
-       retry rows are listed in the pending list with the stops that they show.
+       d_source, and the latch takes its clock through an output bridge. The stops that
+       remained came from the first step after a clock edge: ngspice tried 2 ns, longer than
+       the logic's 1 ns output delay, and where Newton failed on it, it failed at every
+       smaller step, since d_cosim had already run the logic past the edge; and the latch's
+       clock, from an output bridge inside the converter, ended its edge on no breakpoint.
+       The latch's clock buffer now takes CLK as an analog pwl waveform with 100 ps edges
+       (CLK_ANALOG), so every clock edge starts and ends on a breakpoint and the first step
+       after it is at most 10 ps (design notes). Every whole-converter bench
+       prints solver_retries, held at 0 by rows of the project's own. The decks run at XSPICE
+       trtol 7, and the retry stays as a net.
+     - Six decks that had stopped at clock edges (convert codes 3 and 130 at ss_cold under
+       five option sets, and a trim sweep at tt) run through with the analog clock, by hand;
+       the trim bench at tt and the convert bench at ss_cold need no retry with the same
+       codes and trim figures (signoff sim). The
+       8-core and two-core runs recorded in the README print solver_retries 0 at every
+       corner.
    * - RF19
      - make test took 269 CPU minutes on 8 cores, and no complete two-core CI run had been
        made.

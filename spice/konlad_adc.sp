@@ -1,12 +1,13 @@
 * Konlad top level: string DAC, comparator chain and SAR logic
 * Included by the whole-converter decks after spice/konlad_bridges.sp; the leaf cells come from signoff's netlist.
 * CLK, RST_N, STCONV and the trim words are logic nodes, driven by the testbench as logic, so
-* that the SAR registers see exact edge times. The latch takes its clock through an output bridge
-* and 1 kOhm, which stand for the clock buffer, as the comparator bench drives it. Straight from
-* the bridge's 100 ps edge, a near-balanced latch at ff_hot stopped a run on its time step under
-* every solver set.
+* that the SAR registers see exact edge times. The latch's clock buffer takes the same pin CLK as
+* an analog waveform, CLK_ANALOG, which the testbench drives with the output bridges' 100 ps
+* edges; 1 kOhm stands for the buffer. From an output bridge inside, whose edge is no breakpoint
+* and starts at the first time step after the clock event, runs stopped on their time step at
+* rising clock edges (design notes).
 
-.subckt konlad_adc VDD VSS VIN VREFH VREFL IBIAS CLK RST_N STCONV
+.subckt konlad_adc VDD VSS VIN VREFH VREFL IBIAS CLK CLK_ANALOG RST_N STCONV
 + TRIM_OFFSET3 TRIM_OFFSET2 TRIM_OFFSET1 TRIM_OFFSET0 TRIM_GAIN3 TRIM_GAIN2 TRIM_GAIN1 TRIM_GAIN0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 EOC
 
@@ -18,8 +19,7 @@ xstring VDD VSS VREFH VREFL
 + konlad_string
 
 xcomparator VDD VSS VIN VDAC VREFL VA VB VCM IBIAS SAMPLE CONV AZ LATCH_CLK COMP konlad_comparator
-aclock [CLK] [latch_clock_drive] konlad_logic_out
-rlatch_clock latch_clock_drive LATCH_CLK 1k
+rlatch_clock CLK_ANALOG LATCH_CLK 1k
 
 * Logic by d_cosim: one input and one output vector, most significant bit first
 ain [COMP] [d_comp] konlad_logic_in

@@ -316,39 +316,44 @@ class Stimulus(unittest.TestCase):
         self.assertEqual(moments, sorted(set(moments)))
 
 
-class ClockMarks(unittest.TestCase):
-    def points(self, count=2, delay=1e-9):
-        fields = adc.clock_marks(count, delay).split()
+class AnalogClock(unittest.TestCase):
+    def points(self, count=2, edge=1e-10):
+        fields = adc.analog_clock(count, edge).split()
         return [(float(fields[index]), fields[index + 1]) for index in range(0, len(fields), 2)]
 
-    def test_each_clock_edge_has_a_mark_half_the_delay_after_it(self):
-        clock = [moment for moment, state in Stimulus.vectors(Stimulus())[1:] if moment >= adc.PERIOD / 2 - 1e-15]
-        edges = [moment for moment, _ in self.points()[1::2]]
-        marks = [moment for moment, _ in self.points()[2::2]]
-        self.assertEqual(len(edges), len(marks))
-        self.assertEqual([f"{moment:.15e}" for moment in edges],
-                         [f"{moment:.15e}" for moment in clock if any(abs(moment - edge) < 1e-15 for edge in edges)])
-        for edge, mark in zip(edges, marks):
-            self.assertAlmostEqual(mark - edge, 0.5e-9, delta=1e-16)
+    def test_edges_at_the_logic_clock_edges(self):
+        vectors = Stimulus().vectors()
+        clock = [moment for (moment, state), (_, before) in zip(vectors[1:], vectors) if state["clk"] != before["clk"]]
+        starts = [moment for moment, _ in self.points()[1::2]]
+        self.assertEqual([f"{moment:.15e}" for moment in starts[:len(clock)]], [f"{moment:.15e}" for moment in clock])
+        self.assertGreater(starts[-1], adc.read_time(1))
 
-    def test_marks_follow_the_clock_level(self):
+    def test_each_edge_takes_the_given_time(self):
+        points = self.points(edge=1e-10)
+        for (start, _), (end, _) in zip(points[1::2], points[2::2]):
+            self.assertAlmostEqual(end - start, 1e-10, delta=1e-17)
+
+    def test_levels_follow_the_clock(self):
         points = self.points()
         self.assertEqual(points[0], (0.0, "{vdd}"))
-        self.assertEqual([level for _, level in points[1:5]], ["{vdd}", "0", "0", "{vdd}"])
+        self.assertEqual([level for _, level in points[1:7]], ["{vdd}", "0", "0", "{vdd}", "{vdd}", "0"])
 
     def test_times_rise(self):
         moments = [moment for moment, _ in self.points()]
         self.assertEqual(moments, sorted(set(moments)))
 
-    def test_delay_read_from_the_bridges(self):
-        self.assertAlmostEqual(adc.logic_delay(".param logic_delay=1n\n"), 1e-9, delta=1e-21)
-        self.assertAlmostEqual(adc.logic_delay(".param logic_delay=500p\n"), 5e-10, delta=1e-21)
-        self.assertAlmostEqual(adc.logic_delay(), 1e-9, delta=1e-21)
+    def test_edge_read_from_the_bridges(self):
+        line = ".model konlad_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=%s t_fall=100p\n"
+        self.assertAlmostEqual(adc.clock_edge(line % "100p"), 1e-10, delta=1e-22)
+        self.assertAlmostEqual(adc.clock_edge(line % "0.3n"), 3e-10, delta=1e-22)
+        self.assertAlmostEqual(adc.clock_edge(), 1e-10, delta=1e-22)
 
-    def test_missing_or_garbled_delay_fails(self):
-        for text in ("", ".param logic_delay=fast\n", "* .param logic_delay=1n\n"):
+    def test_missing_or_garbled_edge_fails(self):
+        for text in ("", ".model konlad_logic_out dac_bridge t_rise=fast\n",
+                     ".model konlad_logic_in adc_bridge t_rise=100p\n", "* .model konlad_logic_out dac_bridge t_rise=100p\n"):
             with self.assertRaises(adc.BenchError, msg=text):
-                adc.logic_delay(text)
+                adc.clock_edge(text)
+
 
 def printed(function, *arguments):
     import contextlib
