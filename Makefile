@@ -107,7 +107,7 @@ PLOT_VENV := $(BUILD)/plot-venv
 LINEARITY_NOTE ?= signoff run signoff/konlad.toml, linearity bench at tt without mismatch, real-number model with the extracted string
 SPECTRUM_NOTE ?= signoff run signoff/konlad.toml, spectrum bench at tt, real-number model with the extracted string
 # the mismatch sample with the worst INL in the run, and its note
-WORST_SAMPLE ?= ff_hot_sample_18
+WORST_SAMPLE ?= ff_hot_sample_7
 WORST_NOTE ?= signoff run signoff/konlad.toml, linearity bench at $(WORST_SAMPLE), real-number model with the extracted string
 
 .PHONY: datasheet datasheet-table plots

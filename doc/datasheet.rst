@@ -188,13 +188,13 @@ production trim words.
      - 0.381
      - 0
    * - ff_hot
-     - 0.151
-     - 0.520
+     - 0.201
+     - 0.603
      - 0
 
 .. figure:: plots/konlad_linearity_worst.png
 
-   DNL and INL of the mismatch sample with the worst INL (ff_hot, sample 18), model with the
+   DNL and INL of the mismatch sample with the worst INL (ff_hot, sample 7), model with the
    extracted string. The bow is the coarse string's mismatch; the saw tooth of 16 codes is
    the fine string and its selector.
 
@@ -222,11 +222,11 @@ largest other bin from bin 1 to Nyquist, DC left out.
    * - Corner
      - SFDR (dB)
    * - tt
-     - 84.0
+     - 84.2
    * - ss_cold
      - 84.2
    * - ff_hot
-     - 84.6
+     - 83.0
 
 .. figure:: plots/konlad_spectrum.png
 
@@ -235,16 +235,33 @@ largest other bin from bin 1 to Nyquist, DC left out.
 Model against transistors
 -------------------------
 
-The model is held to the transistor converter on the eight DC inputs (code centres 3, 130,
-255, 256, 511, 512, 768 and 1020) with the production words. The worst difference is 1 LSB
-at every corner, which is the limit. At tt and ss_cold the model gives 256 and 769 for the
-inputs at 255 and 768 where the transistors give 255 and 768, and at ff_hot the transistors
-give 254, 510 and 768 for 255, 511 and 768 where the model gives 255, 511 and 769. The
-model's transitions into codes 256 and 769 at tt lie 0.2 and 0.45 LSB below the ideal ones
-(a ramp of the model without noise, outside CI), so its noise moves those two inputs to the
-next code in about half of all conversions. Part of the difference is the wire resistance,
-which the model's string levels carry and the capacitance-only extraction in the transistor
-runs does not, but that accounts for under 0.07 LSB.
+The model is held to the transistor converter at its own transitions. At each corner the
+agreement bench runs the model without noise, since the transistor runs are noiseless, finds
+its transitions into codes 2, 400 (a fine-segment boundary), 512 (a coarse-row boundary) and
+1022 on a fine ramp, and converts a pair of inputs a quarter LSB either side of each on the
+transistor converter with the production words. A pair whose transistor codes differ from the
+model's shows a transistor transition more than a quarter LSB from the model's.
+
+.. list-table:: Model against transistors, pairs a quarter LSB either side of four model transitions
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Corner
+     - Worst code difference (LSB)
+     - Pairs that differ
+   * - tt
+     - 1
+     - 1: at code 1022 the transistors' transition lies more than a quarter LSB above the model's
+   * - ss_cold
+     - 0
+     - 0
+   * - ff_hot
+     - 1
+     - 4: at code 2 the transistors' transition lies below the model's, at 400, 512 and 1022 above it
+
+The worst code difference meets its limit of 1 LSB at every corner, but the quarter-LSB check
+fails at tt and ff_hot and is listed as open. The model has no VIN-dependent term of the sampler
+or of the auto-zero switch's bootstrap, which is the first suspect; no mend has been tried.
 
 Trim
 ----
@@ -351,13 +368,11 @@ simulator items, is signoff/pending.
 Sources
 -------
 
-Unless a row says otherwise, every figure comes from the CI run of 2026-12-25 on a clean
-clone of commit aa7f190 (``make test``, which runs ``signoff run`` on signoff/konlad.toml
-and signoff/string.toml). Both configurations ended with SIGNOFF PASS. The electrical and
-trim tables and the plots are generated from that run's spec folder by ``make datasheet``.
-
-The model has changed since that run. Its levels now include the front end's leakage at ff_hot,
-its control delay and DAC time constant are measured in block runs, and the agreement check
-converts pairs around the model's own transitions. The README gives the figures of the 8-core
-run on a904fa5, which this datasheet has not yet been regenerated from. There the worst INL over
-20 samples is 0.603 LSB at ff_hot, against 0.520 LSB above.
+Unless a row says otherwise, every figure comes from the 8-core run of ``make test`` of
+2026-12-25 on a clean clone of commit a914a75, which runs ``signoff run`` on
+signoff/konlad.toml and signoff/string.toml. signoff/string.toml ended with SIGNOFF PASS, and
+signoff/konlad.toml with SIGNOFF OPEN: its one failing row is the project's own count of the
+model's transitions missed by more than a quarter LSB (4 pairs at ff_hot, 1 at tt), which the
+pending list holds. The electrical table and the plots are generated from that run's spec
+folder by ``make datasheet``. The trim table comes from the trim-steps bench, which has not
+changed since the CI run on commit aa7f190 that it was generated from.

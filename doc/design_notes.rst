@@ -451,3 +451,12 @@ conversions whatever the core count, so neither was worth cutting. Output bridge
 two fifths less CPU), trtol 7 in the comparator bench (30 % less) and the loaded level sweep
 only where it shows (half of a linearity run's CPU). The trim bench's second pass of sweeps measures the offset and gain
 after trim, which the specification states, so it stays.
+
+With the clock edges on breakpoints (CLK_ANALOG above), the 8-core run of make test on a clean
+clone of a914a75 took 141.2 minutes of CPU against 176.5 on a904fa5, with every figure of both
+configurations the same as there (the eight DC codes, the trim words and the trim figures, the
+over-range codes, the agreement pairs, linearity, SFDR, settling and supply) and no run needing
+a retry. The whole-converter runs took 81.9 minutes of it against 115: about 15 of the 33 saved
+were the retries, and the rest came with the clock edges on breakpoints (a two-conversion run at
+tt took 85.5 s of CPU against 103 s, both with all 8 cores busy); how much of that is the 2 ns
+first steps that were tried and thrown away was not measured apart.

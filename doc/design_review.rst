@@ -17,7 +17,7 @@ come from the CI run of 2026-12-25 on commit 9c8e70b (the first with the model).
 figures come from the real-number model fed by block runs of the extracted string and the
 schematic comparator at the same corner and sample. The review of the signed-off build raised
 RF16 to RF23, and their runs are the 8-core run of ``make test`` on a clean clone of commit
-a904fa5 (2026-12-25) unless the row names another.
+a914a75 (2026-12-25) unless the row names another.
 
 .. list-table::
    :header-rows: 1
@@ -178,10 +178,10 @@ a904fa5 (2026-12-25) unless the row names another.
        and the transistors convert a pair a quarter LSB either side of each. A pair whose
        transistor codes differ from the model's is counted in model_bracket_misses, which a
        row of the project's own holds at 0. The convert bench keeps the eight DC inputs.
-     - Agreement bench in the 8-core run on a904fa5: worst code difference 1, 0 and 1 LSB and
-       bracket misses 1, 0 and 4 at tt, ss_cold and ff_hot. The check now fails where the
-       model is off by more than a quarter LSB: at tt near full scale, and at ff_hot at codes
-       400, 512 and 1022. Listed in the pending list.
+     - Agreement bench: worst code difference 1, 0 and 1 LSB and bracket misses 1, 0 and 4
+       at tt, ss_cold and ff_hot. The check now fails where the model is off by more than a
+       quarter LSB: at tt near full scale, and at ff_hot at all four transitions (codes 2,
+       400, 512 and 1022). Listed in the pending list.
    * - RF17
      - The reduction of the extracted string grounded the coupling from the control lines
        and their local complements into VDAC, the fine taps and the row buses, so every
@@ -191,8 +191,11 @@ a904fa5 (2026-12-25) unless the row names another.
        couplings against 182) settled 15 ns faster at ss_cold, which showed that grounding
        the kick had erred slow, but it made the whole-converter run with codes 511 and 512
        stop on its time step under every solver set, at ff_hot and at ss_cold, and so did a
-       version with only the switching-to-DAC couplings. The first reduction stays until
-       those stops are understood (design notes, pending list).
+       version with only the switching-to-DAC couplings. Those stops came before the stops at
+       the clock edges were mended (RF18), and the kick-keeping runs have not been run again
+       since; they also cost about a quarter more CPU a run, which make test's 150 CPU
+       minutes cannot carry as the runs stand (141.2 used). The first reduction stays
+       (design notes, pending list).
      - settling at ss_cold with the kick kept (signoff sim, both configurations): 605 ns
        against 620.1 ns. Convert runs with codes 511 and 512 by hand at ss_cold and ff_hot:
        stopped with the kick kept, ran through with the first reduction.
@@ -224,10 +227,12 @@ a904fa5 (2026-12-25) unless the row names another.
      - No later work would land on a two-core machine
      - XSPICE trtol 7 in the whole-converter and comparator decks, and a run's logic inputs
        as events, which cut one two-conversion deck at tt from about 150 s to about 90 s of
-       CPU on the first reduction. Every locked row keeps its corners, samples and inputs.
-     - 8-core run on a904fa5: 176.5 minutes of CPU for the tests and signoff/konlad.toml,
-       over the 150 minutes, listed in the pending list. The two-core run is recorded in the
-       README.
+       CPU on the first reduction, and the clock edges on breakpoints (RF18), which removed
+       the retries and the thrown-away first steps after each edge. Every locked row keeps
+       its corners, samples and inputs.
+     - 8-core run: 141.2 minutes of CPU and 20.8 minutes of wall time for the tests and both
+       configurations, with no solver retry. The two-core CI run on the same commit is
+       recorded in the README.
    * - RF20
      - Model terms typed where they should be measured: the plate sizes in the offset block,
        a fixed 20 ns control delay, the DAC time constant from the 63 % point of one step,
@@ -239,7 +244,7 @@ a904fa5 (2026-12-25) unless the row names another.
        the control delay from CLK at VDD/2 to the switch's gate, and the model takes it. The
        DAC time constant is fitted to the tail of the step from the clock edge. The settling
        bench drives ROW, COL and FINE the same way and counts each step from its clock edge.
-     - Agreement bench in the 8-core run on a904fa5: control delay 1.16, 1.20 and 1.13 ns and
+     - Agreement bench: control delay 1.16, 1.20 and 1.13 ns and
        DAC time constant from the tail 39.2, 57.0 and 24.4 ns at tt, ss_cold and ff_hot, with Cin
        and Cg read from the netlist (1502.9 and 7.612 fF). Settling in the same run, counted
        from the clock edge: 621.1 ns at ss_cold.
@@ -252,7 +257,7 @@ a904fa5 (2026-12-25) unless the row names another.
        ff_hot. At tt and ss_cold it is left out, which bounds the missed leakage at about
        0.03 and 0.01 LSB (design notes, pending list).
      - Linearity without mismatch at ff_hot (signoff sim): worst INL 0.455 LSB against 0.305
-       LSB without the front end; 20 samples in the 8-core run on a904fa5: worst INL 0.603 LSB
+       LSB without the front end; 20 samples in the 8-core run: worst INL 0.603 LSB
        at ff_hot.
    * - RF22
      - The layout's only fault drew one coarse unit with a second PCell at one special-cased

@@ -41,11 +41,11 @@ simulates its extracted netlist. The other blocks are schematics so far.
 
 ## Results
 
-Every figure below comes from one run of `make test` on a clean clone of commit a904fa5 on
-2026-12-25, on 8 cores (called the 8-core run below), unless its row names another run. That
-commit holds the same circuits, decks and benches as this one. signoff/konlad.toml ends
-SIGNOFF OPEN there once the pending list of cb041cf is applied: every row that fails is a
-project row of the solver retries or the model's transitions, listed in signoff/pending. The
+Every figure below comes from one run of `make test` on a clean clone of commit a914a75 on
+2026-12-25, on 8 cores (called the 8-core run below), unless its row names another run.
+signoff/string.toml ended SIGNOFF PASS there, and signoff/konlad.toml SIGNOFF OPEN: its one
+failing row is the project's own count of the model's transitions missed by more than a quarter
+LSB, listed in signoff/pending. The
 string is simulated as its extracted layout (Magic's capacitance extraction, reduced for
 simulation) and every other analog block as its schematic, with the logic running in ngspice
 by d_cosim. Rows marked model come from the real-number model (model/konlad_model.sv), fed by
@@ -74,7 +74,7 @@ converter for an integrator.
 | Routing violations of the routed logic | 0 | 0 | | OpenROAD flow | routed logic |
 | Rail inputs that do not give code 0 or 1023 | 0 | 0 | | every corner | extracted string |
 | Conversion right after a rail input, worst error | 1 LSB at tt, 2 LSB | 0 LSB at tt, 1 LSB | 1 LSB | ff_hot | extracted string |
-| Whole-converter runs that needed a second solver set (project rows) | 0 | convert 2, overrange 2 and agreement 1 at ss_cold, trim 1 at tt, supply 0 | missed, pending | ss_cold | extracted string |
+| Whole-converter runs that needed a second solver set (project rows) | 0 | 0 in every bench at every corner | | every corner | extracted string |
 | Auto-zero time constant of the top plates | 100 ns | 44.0 ns | 56 ns | ss_cold | schematic |
 | Preamp-chain input noise from .noise (stretch, an estimate) | 100 uV | 102 to 146 uV | missed by 46 uV | ff_hot | schematic |
 | Offset and gain error before trim | | 0.36 and 0.29 LSB | | tt | extracted string |
@@ -85,8 +85,8 @@ converter for an integrator.
 | Extra step at a segment boundary | 0.1 LSB | 0.065 LSB | 0.035 LSB | ff_hot | extracted string |
 | Endpoint INL of the coarse nodes, 20 mismatch samples | 0.5 LSB | 0.357 LSB | 0.143 LSB | tt | extracted string |
 | Coarse-node bow from switch leakage | 0.15 LSB | 0.100 LSB | 0.050 LSB | ff_hot | extracted string |
-| Wire and via drop on string-current paths, at 40 uA | 0.05 LSB | 0.040 LSB (0.785 Ohm, VREFH feed) | 0.010 LSB | drawn geometry | layout (signoff run of signoff/string.toml on aaf71dc) |
-| DRC errors in the kit's deck, LVS, and the two layout faults | 0, match, caught | 0, match, both caught by LVS | | | layout (signoff run of signoff/string.toml on aaf71dc) |
+| Wire and via drop on string-current paths, at 40 uA | 0.05 LSB | 0.040 LSB (0.785 Ohm, VREFH feed) | 0.010 LSB | drawn geometry | layout (signoff/string.toml in the 8-core run) |
+| DRC errors in the kit's deck, LVS, and the two layout faults | 0, match, caught | 0, match, both caught by LVS | | | layout (signoff/string.toml in the 8-core run) |
 | LU.b, largest distance from N+ to a substrate tie | 20 um | 10.8 um | 9.2 um | | layout (make rules) |
 | Wide-metal spacing violations (M1.e, M1.f, Mn.e, Mn.f) | 0 | 0 | | | layout (make rules) |
 
@@ -102,14 +102,14 @@ check that their [[fault]] entry names.
 
 ## CPU and time on two cores
 
-The 8-core run took 26.3 minutes of wall time and 176.5 minutes of CPU (user and system) for
-the tests and signoff/konlad.toml; make stopped there, before signoff/string.toml, which took
-3.0 minutes of CPU in its run on aaf71dc. That is over the 150 minutes that `make test` is held
-to (signoff/pending). The whole-converter runs took 115 minutes of it: trim 45, agreement 27,
-convert 25, overrange 15 and supply 3. One two-conversion run at tt took 103 s of CPU on average
-in the convert bench of that run, with all 8 cores busy, and about 75 to 96 s alone on a core
-(runs by hand). Six runs needed a retry, which added about 15 minutes. The two-core run is
-recorded below when it has ended.
+`make test` on a clean clone of a914a75 on 8 cores took 20.8 minutes of wall time and 141.2
+minutes of CPU (user and system), for the tests, signoff/konlad.toml and signoff/string.toml,
+against the 150 minutes that it is held to. The whole-converter runs took 81.9 minutes of it
+(ngspice's own CPU as the benches print it: trim 34.6, agreement 18.5, convert 17.7,
+overrange 8.9 and supply 2.2), and no run needed a second solver set. One two-conversion run
+at tt took 85.5 s of CPU on average in the convert bench of that run, with all 8 cores busy.
+
+TWO-CORE-RESULT
 
 ## Set-up
 
