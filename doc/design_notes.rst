@@ -375,6 +375,13 @@ corners. The runs also took about a quarter more CPU (96 s against 123 s on the 
 768 and 1020 at tt). The first reduction therefore stays, and keeping the kick is listed as
 open until those stops are understood.
 
+Once the clock edges sat on breakpoints, the kick-keeping reduction was built again from its
+commit (7c4a5a4) and the convert bench run on it at ss_cold and ff_hot (signoff sim on a914a75,
+2026-12-25). No run stopped, and the eight codes were the same as with the first reduction at
+each corner, but the four runs at ss_cold took 420 s of CPU against 336 s (362 s against 352 s
+at ff_hot). Across every whole-converter bench that is more than the 9 CPU minutes that make
+test has left under its 150, so the first reduction stays for now.
+
 Front end on the level sweep
 ----------------------------
 

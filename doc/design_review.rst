@@ -191,14 +191,15 @@ a914a75 (2026-12-25) unless the row names another.
        couplings against 182) settled 15 ns faster at ss_cold, which showed that grounding
        the kick had erred slow, but it made the whole-converter run with codes 511 and 512
        stop on its time step under every solver set, at ff_hot and at ss_cold, and so did a
-       version with only the switching-to-DAC couplings. Those stops came before the stops at
-       the clock edges were mended (RF18), and the kick-keeping runs have not been run again
-       since; they also cost about a quarter more CPU a run, which make test's 150 CPU
-       minutes cannot carry as the runs stand (141.2 used). The first reduction stays
-       (design notes, pending list).
+       version with only the switching-to-DAC couplings. With the clock edges on breakpoints
+       (RF18) the convert runs on the kick-keeping reduction no longer stop, but they take
+       about a quarter more CPU at ss_cold, which make test's 150 CPU minutes cannot carry as
+       the runs stand (141.2 used). The first reduction stays (design notes, pending list).
      - settling at ss_cold with the kick kept (signoff sim, both configurations): 605 ns
        against 620.1 ns. Convert runs with codes 511 and 512 by hand at ss_cold and ff_hot:
-       stopped with the kick kept, ran through with the first reduction.
+       stopped with the kick kept, ran through with the first reduction. Convert bench on
+       a914a75 with the kick kept (signoff sim at ss_cold and ff_hot): the same eight codes at
+       each corner, no retry, 420 s of CPU at ss_cold against 336 s.
    * - RF18
      - Whole-converter runs stopped with a time step of 2.5e-20 s 0.3 ns into a clock edge,
        where the clock crossed the logic's input bridge, and leaned on a retry under other
