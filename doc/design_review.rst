@@ -219,9 +219,8 @@ a914a75 (2026-12-25) unless the row names another.
      - Six decks that had stopped at clock edges (convert codes 3 and 130 at ss_cold under
        five option sets, and a trim sweep at tt) run through with the analog clock, by hand;
        the trim bench at tt and the convert bench at ss_cold need no retry with the same
-       codes and trim figures (signoff sim). The
-       8-core and two-core runs recorded in the README print solver_retries 0 at every
-       corner.
+       codes and trim figures (signoff sim). The 8-core run and the two-core CI run on
+       a914a75 print solver_retries 0 in every bench at every corner.
    * - RF19
      - make test took 269 CPU minutes on 8 cores, and no complete two-core CI run had been
        made.
@@ -232,8 +231,9 @@ a914a75 (2026-12-25) unless the row names another.
        the retries and the thrown-away first steps after each edge. Every locked row keeps
        its corners, samples and inputs.
      - 8-core run: 141.2 minutes of CPU and 20.8 minutes of wall time for the tests and both
-       configurations, with no solver retry. The two-core CI run on the same commit is
-       recorded in the README.
+       configurations, with no solver retry. Complete CI run on two cores (taskset -c 0,1,
+       clean clone of a914a75): green in 66.0 minutes of wall time and 127.7 minutes of CPU
+       (README).
    * - RF20
      - Model terms typed where they should be measured: the plate sizes in the offset block,
        a fixed 20 ns control delay, the DAC time constant from the 63 % point of one step,

@@ -109,7 +109,13 @@ against the 150 minutes that it is held to. The whole-converter runs took 81.9 m
 overrange 8.9 and supply 2.2), and no run needed a second solver set. One two-conversion run
 at tt took 85.5 s of CPU on average in the convert bench of that run, with all 8 cores busy.
 
-TWO-CORE-RESULT
+A complete CI run on two cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
+a914a75 (nproc then says 2), ended green in 66.0 minutes of wall time (3961 s by its own count)
+and 127.7 minutes of CPU, against the 110 minutes that it is held to and the 120 of the
+smallest machine. Both configurations gave the same verdicts and figures as the 8-core run, with
+no solver retry, and one two-conversion run at tt took 81.1 s of CPU on average in its convert
+bench. The benches size their parallel runs by the cores they may use (three quarters of
+them, at least one), so on two cores each whole-converter bench runs one deck at a time.
 
 ## Set-up
 
