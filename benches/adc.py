@@ -105,19 +105,26 @@ LOGIC_INPUTS = ("clk", "rst_n", "stconv", "to3", "to2", "to1", "to0", "tg3", "tg
 RESET_RELEASE = 200e-9
 
 
-def stimulus(count, words):
-    """d_source vectors for the logic inputs of count back-to-back conversions.
+def clock_edges(count):
+    """(time, new level) of every clock edge of count back-to-back conversions.
 
     The clock starts high and falls at every half period, so that its falling edges are
     at start_time() + k * PERIOD.
     """
-    trim = bits(words[0]) + bits(words[1])
     stop = read_time(count - 1) + PERIOD
-    changes = {0.0: {"clk": 1, "rst_n": 0, "stconv": 0}, RESET_RELEASE: {"rst_n": 1}, stconv_time(): {"stconv": 1}}
-    edge = 1
+    edges, edge = [], 1
     while edge * PERIOD / 2 < stop:
-        changes.setdefault(edge * PERIOD / 2, {})["clk"] = (edge + 1) % 2
+        edges.append((edge * PERIOD / 2, (edge + 1) % 2))
         edge += 1
+    return edges
+
+
+def stimulus(count, words):
+    """d_source vectors for the logic inputs of count back-to-back conversions."""
+    trim = bits(words[0]) + bits(words[1])
+    changes = {0.0: {"clk": 1, "rst_n": 0, "stconv": 0}, RESET_RELEASE: {"rst_n": 1}, stconv_time(): {"stconv": 1}}
+    for moment, level in clock_edges(count):
+        changes.setdefault(moment, {})["clk"] = level
     state = dict(zip(LOGIC_INPUTS, [0, 0, 0] + trim))
     lines = []
     for moment in sorted(changes):
@@ -149,15 +156,11 @@ def clock_edge(text=None):
 
 
 def analog_clock(count, edge):
-    """pwl points of CLK as an analog waveform, high from the start, each edge taking edge seconds."""
-    stop = read_time(count - 1) + PERIOD
-    points, level, index = ["0 {vdd}"], 1, 1
-    while index * PERIOD / 2 < stop:
-        moment = index * PERIOD / 2
-        points.append(f"{moment:.15e} {'{vdd}' if level else 0}")
-        level = 1 - level
-        points.append(f"{moment + edge:.15e} {'{vdd}' if level else 0}")
-        index += 1
+    """pwl points of CLK as an analog waveform, at the logic's clock edges, each taking edge seconds."""
+    voltage = {0: "0", 1: "{vdd}"}
+    points = ["0 {vdd}"]
+    for moment, level in clock_edges(count):
+        points += [f"{moment:.15e} {voltage[1 - level]}", f"{moment + edge:.15e} {voltage[level]}"]
     return " ".join(points)
 
 
@@ -173,12 +176,13 @@ def deck(corner, levels, words, supply_window=None, options=None):
         measures += [f"meas tran bit_{index}_{bit} find v(dout{bit}) at={moment:.12g}" for bit in range(10)]
     if supply_window:
         measures.append(f"meas tran idd_avg avg i(vdd) from={supply_window[0]:.12g} to={supply_window[1]:.12g}")
+    bridges = BRIDGES.read_text()
     saves = " ".join([f"v(dout{bit})" for bit in range(10)] + ["v(eoc)"] + (["i(vdd)"] if supply_window else []))
     return "\n".join([
         f"* Konlad whole converter at {corner.name}, {len(levels)} conversions",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        BRIDGES.read_text(),
+        bridges,
         (ROOT / "spice" / "konlad_comparator.sp").read_text(),
         (ROOT / "spice" / "konlad_adc.sp").read_text(),
         f".options {options}",
@@ -190,7 +194,7 @@ def deck(corner, levels, words, supply_window=None, options=None):
         f"vin vin_source 0 pwl({pwl_input(levels, corner.vrefl, corner.vrefh)})",
         "rin vin_source vin 1k",
         f"ibias vdd ibias {ramp('5u')}",
-        f"vclock_analog clk_analog 0 pwl({analog_clock(len(levels), clock_edge())})",
+        f"vclock_analog clk_analog 0 pwl({analog_clock(len(levels), clock_edge(bridges))})",
         f"astimulus [{' '.join(LOGIC_INPUTS)}] konlad_stimulus",
         f'.model konlad_stimulus d_source(input_file="{STIMULUS}")',
         "xadc vdd 0 vin vrefh vrefl ibias clk clk_analog rst_n stconv to3 to2 to1 to0 tg3 tg2 tg1 tg0",
