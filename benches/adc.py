@@ -140,9 +140,9 @@ def stimulus(count, words):
 # bridge inside the converter, ngspice first tried a step of 2 ns after each clock edge, longer
 # than the logic's 1 ns output delay, and the bridge's edge began at the first step after the
 # clock event and ended on no breakpoint; where Newton failed on such a step, it failed at every
-# smaller step down to the minimum and the run stopped 'cause unrecorded'. From the pwl edge the
-# first step after a clock edge is at most a tenth of the edge, and every deck that had stopped
-# ran through (design notes).
+# smaller step down to the minimum and the run stopped 'cause unrecorded'. From the pwl edge,
+# ngspice's breakpoint rule holds the first step after a clock edge to a tenth of the edge, and
+# every deck that had stopped ran through (design notes).
 BRIDGES = ROOT / "spice" / "konlad_bridges.sp"
 
 

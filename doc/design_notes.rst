@@ -279,8 +279,9 @@ The mend is in the deck builder and the converter's netlist. konlad_adc takes th
 as logic for the SAR logic, from the d_source, and as an analog waveform, CLK_ANALOG, for the
 latch's clock buffer (1 kOhm stands for it). The deck drives CLK_ANALOG from a pwl source with
 the same edge times and the output bridges' 100 ps edges, so that every clock edge starts and
-ends on a breakpoint and the first step after it is at most 10 ps. The five ss_cold decks and
-the trim deck that had stopped ran through with no copy of the marks (runs by hand), and so did
+ends on a breakpoint; by ngspice's rule for the step after a breakpoint the first step after
+an edge is then at most a tenth of it, 10 ps, which was not traced here. The five ss_cold decks
+and the trim deck that had stopped ran through with no copy of the marks (runs by hand), and so did
 the trim bench at tt (24 runs, the same words 9 and 9, the same offset and gain before and after
 trim, error 0 LSB) and the convert bench at ss_cold, with no retry (signoff sim, 2026-12-25).
 The trim bench took 1884 s of CPU against 1824 s without its retry in the 8-core run, so the

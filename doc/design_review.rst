@@ -212,9 +212,10 @@ a914a75 (2026-12-25) unless the row names another.
        smaller step, since d_cosim had already run the logic past the edge; and the latch's
        clock, from an output bridge inside the converter, ended its edge on no breakpoint.
        The latch's clock buffer now takes CLK as an analog pwl waveform with 100 ps edges
-       (CLK_ANALOG), so every clock edge starts and ends on a breakpoint and the first step
-       after it is at most 10 ps (design notes). Every whole-converter bench
-       prints solver_retries, held at 0 by rows of the project's own. The decks run at XSPICE
+       (CLK_ANALOG), so every clock edge starts and ends on a breakpoint, and ngspice's
+       breakpoint rule holds the first step after it to a tenth of the edge (design notes).
+       Every whole-converter bench prints solver_retries, held at 0 by rows of the project's
+       own. The decks run at XSPICE
        trtol 7, and the retry stays as a net.
      - Six decks that had stopped at clock edges (convert codes 3 and 130 at ss_cold under
        five option sets, and a trim sweep at tt) run through with the analog clock, by hand;
