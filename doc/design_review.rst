@@ -234,7 +234,9 @@ a914a75 (2026-12-25) unless the row names another.
      - 8-core run: 141.2 minutes of CPU and 20.8 minutes of wall time for the tests and both
        configurations, with no solver retry. Complete CI run on two cores (taskset -c 0,1,
        clean clone of a914a75): green in 66.0 minutes of wall time and 127.7 minutes of CPU
-       (README).
+       (README). A later complete CI run on 8 cores (fresh clone of 66e66f1, same decks) took
+       153.9 CPU minutes, the same whole-converter decks 8 % slower, so the 150 minutes are
+       not held with margin (pending list).
    * - RF20
      - Model terms typed where they should be measured: the plate sizes in the offset block,
        a fixed 20 ns control delay, the DAC time constant from the 63 % point of one step,

@@ -108,6 +108,11 @@ against the 150 minutes that it is held to. The whole-converter runs took 81.9 m
 (ngspice's own CPU as the benches print it: trim 34.6, agreement 18.5, convert 17.7,
 overrange 8.9 and supply 2.2), and no run needed a second solver set. One two-conversion run
 at tt took 85.5 s of CPU on average in the convert bench of that run, with all 8 cores busy.
+A later complete `bash .ci/run` on a fresh clone of 66e66f1 (which holds the same decks) on 8
+cores ended green in 22.6 minutes and took 153.9 minutes of CPU by `/usr/bin/time -v`, the
+package step included; its whole-converter runs took 88.7 minutes against 81.9 for the same
+decks, so this machine's speed moved by about 8 % between the two runs, and the 150 minutes are
+not held with the margin that needs (signoff/pending).
 
 A complete CI run on two cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
 a914a75 (nproc then says 2), ended green in 66.0 minutes of wall time (3961 s by its own count)
