@@ -155,6 +155,15 @@ def clock_edge(text=None):
     return float(match[1]) * {"p": 1e-12, "n": 1e-9, None: 1.0}[match[2]]
 
 
+def logic_delay(text=None):
+    """The logic's clock-to-output delay, from the logic_delay parameter of the bridges file."""
+    text = BRIDGES.read_text() if text is None else text
+    match = re.search(r"(?m)^\.param\s+logic_delay\s*=\s*([0-9.]+)(p|n)?\s*$", text)
+    if not match:
+        raise BenchError(f"{BRIDGES} has no readable logic_delay")
+    return float(match[1]) * {"p": 1e-12, "n": 1e-9, None: 1.0}[match[2]]
+
+
 def analog_clock(count, edge):
     """pwl points of CLK as an analog waveform, at the logic's clock edges, each taking edge seconds."""
     voltage = {0: "0", 1: "{vdd}"}

@@ -17,6 +17,7 @@ ROOT = adc.ROOT
 MODEL = ROOT / "build" / "rtl" / "konlad_model_run.vvp"
 WIRES = ROOT / "build" / "layout" / "konlad_string.wires"
 BLOCKS = {
+    "plates": ROOT / "benches" / "blocks" / "cmim_density.sp",
     "string": ROOT / "benches" / "blocks" / "string_levels.sp",
     "dac": ROOT / "benches" / "blocks" / "dac_tau.sp",
     "offset": ROOT / "benches" / "blocks" / "comparator_offset.sp",
@@ -60,17 +61,17 @@ def block_deck(corner, path, values=None):
     return "\n".join([*head, *body, ""])
 
 
-def block_values(corner, name):
+def block_values(name, plates):
     if name == "offset":
-        c_in, c_gain = plate_sizes(corner.netlist)
+        c_in, c_gain = plates
         return {"c_in": c_in, "c_gain": c_gain}
     return None
 
 
-def run_block(corner, name):
+def run_block(corner, name, values=None):
     folder = corner.folder / f"block_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(block_deck(corner, BLOCKS[name], block_values(corner, name)))
+    (folder / "run.sp").write_text(block_deck(corner, BLOCKS[name], values))
     # ngspice's notes go to stderr unbuffered and would split a figure's line in a shared log.
     try:
         with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
@@ -242,14 +243,28 @@ def string_levels(folder, wires, gain_word, loaded=True):
     return levels, references
 
 
-# Front-end capacitor ratio
+# Front-end capacitors
 
-def capacitance(width, length):
-    """cap_cmim from its drawn size: 1.5 fF/um2 and 40 aF/um of perimeter."""
-    return width * length * 1.5e-15 + 2 * (width + length) * 0.04e-15
+def cmim_density(measures):
+    """Area and perimeter capacitance of cap_cmim, F/um2 and F/um, from the plates block run.
+
+    The kit's typical values are 1.5 fF/um2 and 40 aF/um, and its corners scale the area term
+    by 0.9 to 1.1. A density far outside that means that the model's units have changed.
+    """
+    area = figure(measures, "cmim_area", "plates")
+    perimeter = figure(measures, "cmim_perimeter", "plates")
+    if not 0.5e-15 < area < 5e-15 or not 0 <= perimeter < 1e-15:
+        raise BenchError(f"cap_cmim reads {area:.4g} F/um2 and {perimeter:.4g} F/um, not near 1.5 fF/um2 and 40 aF/um")
+    return area, perimeter
 
 
-def plate_sizes(netlist):
+def capacitance(width, length, density):
+    """cap_cmim from its drawn size in um and the corner's (area, perimeter) density."""
+    area, perimeter = density
+    return width * length * area + 2 * (width + length) * perimeter
+
+
+def plate_sizes(netlist, density):
     """Cin and Cg of the konlad_frontend in the netlist that signoff supplies, F."""
     try:
         text = Path(netlist).read_text()
@@ -263,13 +278,13 @@ def plate_sizes(netlist):
         match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", body[1])
         if not match:
             raise BenchError(f"konlad_frontend in {netlist} has no cap_cmim {name}")
-        sizes[name] = capacitance(float(match[1]), float(match[2]))
+        sizes[name] = capacitance(float(match[1]), float(match[2]), density)
     return sizes["xcin"], sizes["xcg"]
 
 
-def cap_ratio(netlist):
+def cap_ratio(netlist, density):
     """Cg / Cin."""
-    c_in, c_gain = plate_sizes(netlist)
+    c_in, c_gain = plate_sizes(netlist, density)
     return c_gain / c_in
 
 
@@ -358,7 +373,7 @@ def noise_seed():
     return int(text)
 
 
-def parameters(corner, blocks, words):
+def parameters(corner, blocks, words, density):
     folder, string = blocks["string"]
     loaded = figure(string, "loaded", "string") > 0
     levels, (va, vb, vrefl) = string_levels(folder, read_wires(), words[1], loaded)
@@ -366,7 +381,7 @@ def parameters(corner, blocks, words):
     time, vdac = read_step(dac_folder / "dac_step.txt")
     tau, tail_from, tail_to = tail_tau(time, vdac, figure(dac, "clock_edge_ns", "dac") * 1e-9, corner.lsb)
     _, offset = blocks["offset"]
-    c_in, c_gain = plate_sizes(corner.netlist)
+    c_in, c_gain = plate_sizes(corner.netlist, density)
     chain = ktc = 0.0
     if "noise" in blocks:
         _, noise = blocks["noise"]
@@ -390,12 +405,13 @@ def parameters(corner, blocks, words):
         "tail_to": tail_to,
         "c_in": c_in,
         "c_gain": c_gain,
+        "cmim_area": density[0],
     }
     return values, levels
 
 
 # Printed beside the figures, and not read by the model
-REPORTED_ONLY = ("tail_from", "tail_to", "c_in", "c_gain")
+REPORTED_ONLY = ("tail_from", "tail_to", "c_in", "c_gain", "cmim_area")
 
 
 def parameter_text(values, levels):
@@ -428,8 +444,20 @@ def run_model(corner, name, settings, inputs, words):
     return codes
 
 
-def block_runs(corner, pool, names=tuple(BLOCKS)):
-    return {name: pool.submit(run_block, corner, name) for name in names}
+def block_runs(corner, pool, names=("string", "dac", "offset", "noise")):
+    """The corner's cap_cmim density, and the block runs as futures.
+
+    The plates run takes well under a second and comes first, because the offset deck is
+    written with Cin and Cg.
+    """
+    _, measures = run_block(corner, "plates")
+    density = cmim_density(measures)
+    plates = plate_sizes(corner.netlist, density)
+    return density, {name: pool.submit(run_block, corner, name, block_values(name, plates)) for name in names}
+
+
+def finished(runs):
+    return {name: future.result() for name, future in runs.items()}
 
 
 def print_parameters(corner, values, blocks):
@@ -444,6 +472,7 @@ def print_parameters(corner, values, blocks):
     noise = math.hypot(values['sample_noise'], values['decision_noise'])
     if noise > 0:
         print(f"noise_lsb = {noise / corner.lsb:.4g}")
+    print(f"cmim_area_ff_um2 = {values['cmim_area'] * 1e15:.5g}")
     print(f"c_in_ff = {values['c_in'] * 1e15:.5g}")
     print(f"c_gain_ff = {values['c_gain'] * 1e15:.5g}")
     print(f"cap_ratio = {values['cap_ratio']:.5g}")
@@ -456,8 +485,9 @@ def command_linearity(corner, arguments, pool):
     # ramp runs without noise. With the 0.18 LSB of noise that the model carries at tt, 20
     # conversions a code would scatter the worst code width by about 0.4 LSB.
     words = adc.read_words(arguments.words)
-    blocks = {name: future.result() for name, future in block_runs(corner, pool, ("string", "dac", "offset")).items()}
-    values, levels = parameters(corner, blocks, words)
+    density, runs = block_runs(corner, pool, ("string", "dac", "offset"))
+    blocks = finished(runs)
+    values, levels = parameters(corner, blocks, words, density)
     step = corner.lsb / RAMP_STEPS_PER_LSB
     low, high = corner.vrefl - 2 * corner.lsb, corner.vrefh + 2 * corner.lsb
     codes = run_model(corner, "model_ramp", parameter_text(values, levels), transfer.ramp_inputs(low, high, step), words)
@@ -474,8 +504,9 @@ def command_linearity(corner, arguments, pool):
 
 def command_spectrum(corner, arguments, pool):
     words = adc.read_words(arguments.words)
-    blocks = {name: future.result() for name, future in block_runs(corner, pool).items()}
-    values, levels = parameters(corner, blocks, words)
+    density, runs = block_runs(corner, pool)
+    blocks = finished(runs)
+    values, levels = parameters(corner, blocks, words, density)
     middle, amplitude = (corner.vrefl + corner.vrefh) / 2, SINE_AMPLITUDE * (corner.vrefh - corner.vrefl)
     inputs = transfer.sine_inputs(middle, amplitude, SINE_CYCLES, SINE_POINTS)
     codes = run_model(corner, "model_sine", parameter_text(values, levels), inputs, words)
@@ -487,14 +518,20 @@ def command_spectrum(corner, arguments, pool):
 
 
 # Agreement
-# The transistor inputs sit a quarter LSB either side of the model's own transitions, at both
-# ends of the range, at a fine-segment boundary (code 400 is the first tap of segment 25) and
-# at a coarse-row boundary (code 512). A pair whose transistor codes differ from the model's
-# shows a transition that is more than a quarter LSB away from the model's.
-BRACKET_CODES = (2, 400, 512, 1022)
+# The model and the transistors convert the eight DC inputs, which the locked row judges, and
+# pairs of inputs a quarter LSB either side of the model's own transitions into six codes: both
+# ends of the range, a fine-segment boundary (code 400 is the first tap of segment 25) and the
+# three transitions around the major carry. A pair whose transistor codes differ from the
+# model's shows a transition that is more than a quarter LSB away from the model's.
+BRACKET_CODES = (2, 400, 511, 512, 513, 1022)
 BRACKET_LSB = 0.25
 SEARCH_LSB = 4
 SEARCH_STEPS_PER_LSB = 200
+
+# A deck's first conversion starts from power-up with a full-scale step, so every pair follows one
+# of the DC inputs in its deck, mostly one near it. The two DC inputs left over share a deck, so a
+# corner still takes 20 conversions and every one is counted.
+LEADING_DC = {2: 3, 400: 255, 511: 511, 512: 512, 513: 768, 1022: 1020}
 
 
 def search_inputs(corner, codes=BRACKET_CODES):
@@ -528,6 +565,50 @@ def bracket_pairs(corner, transitions):
     return [[level - BRACKET_LSB * corner.lsb, level + BRACKET_LSB * corner.lsb] for level in transitions]
 
 
+def agreement_decks(corner, pairs, leading=LEADING_DC):
+    """The inputs of each deck as (input, level), where an input is ("dc", code) or ("bracket", code, side)."""
+    ahead = [leading.get(code) for code in BRACKET_CODES]
+    if len(pairs) != len(BRACKET_CODES) or any(len(pair) != 2 for pair in pairs):
+        raise BenchError(f"{len(pairs)} bracket pairs for {len(BRACKET_CODES)} transitions")
+    if set(leading) != set(BRACKET_CODES) or len(set(ahead)) != len(ahead) or not set(ahead) <= set(adc.DC_CODES):
+        raise BenchError(f"each of the transitions {BRACKET_CODES} needs a DC input of its own ahead of its pair")
+    decks = []
+    for code, dc_code, (low, high) in zip(BRACKET_CODES, ahead, pairs):
+        decks.append([(("dc", dc_code), corner.level(dc_code)),
+                      (("bracket", code, 0), low), (("bracket", code, 1), high)])
+    rest = [code for code in adc.DC_CODES if code not in ahead]
+    if rest:
+        decks.append([(("dc", code), corner.level(code)) for code in rest])
+    return decks
+
+
+def regroup(codes, decks):
+    """A flat list of codes, in deck order, cut into one list a deck."""
+    if len(codes) != sum(len(deck) for deck in decks):
+        raise BenchError(f"{len(codes)} codes for {sum(len(deck) for deck in decks)} inputs")
+    groups, start = [], 0
+    for deck in decks:
+        groups.append(codes[start:start + len(deck)])
+        start += len(deck)
+    return groups
+
+
+def sort_codes(decks, found):
+    """The codes of the DC inputs in the order of adc.DC_CODES, and of the pairs in that of BRACKET_CODES."""
+    if len(found) != len(decks) or any(len(codes) != len(deck) for codes, deck in zip(found, decks)):
+        raise BenchError(f"{[len(codes) for codes in found]} codes for decks of {[len(deck) for deck in decks]} inputs")
+    by_input = {name: code for deck, codes in zip(decks, found) for (name, _), code in zip(deck, codes)}
+    if len(by_input) != sum(len(deck) for deck in decks) or len(by_input) != len(adc.DC_CODES) + 2 * len(BRACKET_CODES):
+        raise BenchError(f"the decks hold {len(by_input)} distinct inputs, not the {len(adc.DC_CODES)} DC inputs and "
+                         f"{len(BRACKET_CODES)} pairs")
+    try:
+        dc = [by_input[("dc", code)] for code in adc.DC_CODES]
+        brackets = [by_input[("bracket", code, side)] for code in BRACKET_CODES for side in (0, 1)]
+    except KeyError as missing:
+        raise BenchError(f"no deck converts {missing.args[0]}") from None
+    return dc, brackets
+
+
 def bracket_misses(modelled, transistors):
     """Pairs in which any transistor code differs from the model's code."""
     if not modelled or len(modelled) != len(transistors) or len(modelled) % 2:
@@ -535,31 +616,37 @@ def bracket_misses(modelled, transistors):
     return sum(modelled[index:index + 2] != transistors[index:index + 2] for index in range(0, len(modelled), 2))
 
 
-def command_agreement(corner, arguments, pool):
-    # The transistor runs are noiseless, so the model runs without noise too.
-    words = adc.read_words(arguments.words)
-    blocks = {name: future.result() for name, future in block_runs(corner, pool, ("string", "dac", "offset")).items()}
-    values, levels = parameters(corner, blocks, words)
-    settings = parameter_text(values, levels)
-    searched = search_inputs(corner)
-    transitions = model_transitions(searched, run_model(corner, "model_search", settings, searched, words))
-    pairs = bracket_pairs(corner, transitions)
-    converting = {f"convert_{index}": pool.submit(adc.simulate, corner, f"convert_{index}", pair, words)
-                  for index, pair in enumerate(pairs)}
-    inputs = [level for pair in pairs for level in pair]
-    modelled = run_model(corner, "model_inputs", settings, inputs, words)
-    expected = [code + side for code in BRACKET_CODES for side in (-1, 0)]
-    if modelled != expected:
-        raise BenchError(f"the model gives {modelled} on its own brackets, not {expected}")
-    transistors = [code for name in converting for code in converting[name].result()[0]]
-    print_parameters(corner, values, blocks)
-    for code, level in zip(BRACKET_CODES, transitions):
-        print(f"model transition into code {code}: {(level - corner.vrefl) / corner.lsb:.3f} LSB above VREFL")
-    for level, model_code, code in zip(inputs, modelled, transistors):
-        print(f"input at {(level - corner.vrefl) / corner.lsb:.3f} LSB: model {model_code}, transistors {code}")
-    print(f"code_diff_lsb = {code_difference(modelled, transistors)}")
-    print(f"model_bracket_misses = {bracket_misses(modelled, transistors)}")
-    adc.print_run_figures()
+def bracket_shifts(modelled, transistors):
+    """How far the transistors' transition lies above the model's in each pair, LSB, within a quarter LSB.
+
+    With codes about 1 LSB wide, a transition that has moved up by s LSB lowers the pair's two codes
+    by round(2 s) in all. Half that sum therefore places it: 0 is within a quarter LSB of the
+    model's, 0.5 a quarter to three quarters above it, and -1 three quarters to 1.25 below it.
+    """
+    if not modelled or len(modelled) != len(transistors) or len(modelled) % 2:
+        raise BenchError(f"{len(modelled)} model codes for {len(transistors)} transistor codes")
+    return [(sum(modelled[index:index + 2]) - sum(transistors[index:index + 2])) / 2
+            for index in range(0, len(modelled), 2)]
+
+
+def bracket_sides(shifts):
+    """Pairs whose transistor transition lies above the model's quarter LSB, and those below it."""
+    if not shifts:
+        raise BenchError("no bracket pairs")
+    return sum(shift > 0 for shift in shifts), sum(shift < 0 for shift in shifts)
+
+
+def bracket_verdict(code, shift, modelled, transistors):
+    """One line on where the transistors' transition into code lies against the model's."""
+    codes = f"transistors {transistors[0]} {transistors[1]}, model {modelled[0]} {modelled[1]}"
+    span = f"{abs(shift) - BRACKET_LSB:.2f} to {abs(shift) + BRACKET_LSB:.2f} LSB"
+    if shift > 0:
+        return f"transition into code {code}: {span} above the model's ({codes})"
+    if shift < 0:
+        return f"transition into code {code}: {span} below the model's ({codes})"
+    if list(modelled) != list(transistors):
+        return f"transition into code {code}: codes differ on both sides of it ({codes})"
+    return f"transition into code {code}: within {BRACKET_LSB} LSB of the model's ({codes})"
 
 
 def code_difference(modelled, transistors):
@@ -569,10 +656,74 @@ def code_difference(modelled, transistors):
     return max(abs(model_code - code) for model_code, code in zip(modelled, transistors))
 
 
+def command_agreement(corner, arguments, pool):
+    # The transistor runs are noiseless, so the model runs without noise too.
+    words = adc.read_words(arguments.words)
+    density, runs = block_runs(corner, pool, ("string", "dac", "offset"))
+    blocks = finished(runs)
+    values, levels = parameters(corner, blocks, words, density)
+    settings = parameter_text(values, levels)
+    searched = search_inputs(corner)
+    transitions = model_transitions(searched, run_model(corner, "model_search", settings, searched, words))
+    pairs = bracket_pairs(corner, transitions)
+    decks = agreement_decks(corner, pairs)
+
+    # Model first, since it takes a second and a wrong bracket stops the bench
+    inputs = [level for deck in decks for _, level in deck]
+    modelled = run_model(corner, "model_inputs", settings, inputs, words)
+    model_dc, model_pairs = sort_codes(decks, regroup(modelled, decks))
+    expected = [code + side for code in BRACKET_CODES for side in (-1, 0)]
+    if model_pairs != expected:
+        raise BenchError(f"the model gives {model_pairs} on its own brackets, not {expected}")
+
+    converting = [pool.submit(adc.simulate, corner, f"convert_{index}", [level for _, level in deck], words)
+                  for index, deck in enumerate(decks)]
+    transistor_dc, transistor_pairs = sort_codes(decks, [future.result()[0] for future in converting])
+    shifts = bracket_shifts(model_pairs, transistor_pairs)
+
+    print_parameters(corner, values, blocks)
+    for code, level in zip(BRACKET_CODES, transitions):
+        print(f"model transition into code {code}: {(level - corner.vrefl) / corner.lsb:.3f} LSB above VREFL")
+    for code, model_code, found in zip(adc.DC_CODES, model_dc, transistor_dc):
+        print(f"input at code {code}: model {model_code}, transistors {found}")
+    bracket_inputs = [level for pair in pairs for level in pair]
+    for level, model_code, found in zip(bracket_inputs, model_pairs, transistor_pairs):
+        print(f"input at {(level - corner.vrefl) / corner.lsb:.3f} LSB: model {model_code}, transistors {found}")
+    for index, (code, shift) in enumerate(zip(BRACKET_CODES, shifts)):
+        pair = slice(2 * index, 2 * index + 2)
+        print(bracket_verdict(code, shift, model_pairs[pair], transistor_pairs[pair]))
+    print(f"code_diff_lsb = {code_difference(model_dc, transistor_dc)}")
+    print(f"model_bracket_misses = {bracket_misses(model_pairs, transistor_pairs)}")
+    above, below = bracket_sides(shifts)
+    print(f"bracket_misses_above = {above}")
+    print(f"bracket_misses_below = {below}")
+    for code, shift in zip(BRACKET_CODES, shifts):
+        print(f"bracket_shift_{code}_lsb = {shift:g}")
+    adc.print_run_figures()
+
+
+# Parallel runs
+# signoff runs several benches at once on the same cores, so a bench takes three quarters of
+# them. KONLAD_MAX_JOBS can only lower that, for a machine shared with other work, so a CI run
+# that leaves it unset still sizes its runs by the cores.
+JOBS_VARIABLE = "KONLAD_MAX_JOBS"
+
+
+def default_jobs(environ=os.environ, cores=None):
+    jobs = max(1, (adc.cores() if cores is None else cores) * 3 // 4)
+    text = environ.get(JOBS_VARIABLE)
+    if text is None:
+        return jobs
+    if not text.strip().isdigit() or int(text) < 1:
+        raise BenchError(f"{JOBS_VARIABLE} {text!r} is not a whole number of at least 1")
+    return min(jobs, int(text))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("command", choices=("linearity", "agreement", "spectrum"))
-    parser.add_argument("--jobs", type=int, default=max(1, adc.cores() * 3 // 4), help="runs at once")
+    parser.add_argument("--jobs", type=int,
+                        help=f"runs at once (default: three quarters of the cores, {JOBS_VARIABLE} at most)")
     parser.add_argument("--words", default=str(adc.WORDS_FILE))
     arguments = parser.parse_args(argv)
     begin = time.monotonic()
@@ -580,7 +731,8 @@ def main(argv=None):
         corner = adc.Corner(os.environ)
         command = {"linearity": command_linearity, "agreement": command_agreement,
                    "spectrum": command_spectrum}[arguments.command]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        jobs = default_jobs() if arguments.jobs is None else arguments.jobs
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
             command(corner, arguments, pool)
     except (adc.BenchError, transfer.TransferError) as error:
         print(f"{arguments.command}: {error}", file=sys.stderr)

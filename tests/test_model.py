@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import os
 import subprocess
@@ -269,25 +270,77 @@ class Wires(unittest.TestCase):
                 model.read_wires(Path(folder) / "none.wires")
 
 
+TYPICAL_CMIM = (1.5e-15, 0.04e-15)
+FRONTEND = ".subckt konlad_frontend VDD VSS\nxcin TOPP in cap_cmim w=20u l=20u\nxcg TOPP gain cap_cmim w=2u l=2u\n.ends\n"
+
+
 class Helpers(unittest.TestCase):
     def test_cap_ratio_from_the_netlist(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "cells.spice"
-            path.write_text(".subckt konlad_frontend VDD VSS\nxcin TOPP in cap_cmim w=20u l=20u\n"
-                            "xcg TOPP gain cap_cmim w=2u l=2u\n.ends\n")
+            path.write_text(FRONTEND)
             # (4 * 1.5 + 8 * 0.04) / (400 * 1.5 + 80 * 0.04) fF
-            self.assertAlmostEqual(model.cap_ratio(path), 6.32 / 603.2, places=9)
+            self.assertAlmostEqual(model.cap_ratio(path, TYPICAL_CMIM), 6.32 / 603.2, places=9)
             path.write_text(".subckt konlad_frontend VDD VSS\nxcin TOPP in cap_cmim w=20u l=20u\n.ends\n")
             with self.assertRaises(model.BenchError):
-                model.cap_ratio(path)
+                model.cap_ratio(path, TYPICAL_CMIM)
+
+    def test_plates_follow_the_corner_density(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cells.spice"
+            path.write_text(FRONTEND)
+            # The area term alone scales: 400 * 1.35 + 80 * 0.04 and 4 * 1.35 + 8 * 0.04 fF
+            density = model.cmim_density({"cmim_area": 1.35e-15, "cmim_perimeter": 4e-17})
+            c_in, c_gain = model.plate_sizes(path, density)
+            self.assertAlmostEqual(c_in, 543.2e-15, delta=1e-20)
+            self.assertAlmostEqual(c_gain, 5.72e-15, delta=1e-20)
+            c_in, c_gain = model.plate_sizes(path, (1.65e-15, 4e-17))
+            self.assertAlmostEqual(c_in, 663.2e-15, delta=1e-20)
+            self.assertAlmostEqual(c_gain, 6.92e-15, delta=1e-20)
+
+    def test_garbled_density_fails(self):
+        for measures in ({"cmim_area": 1.5e-15}, {"cmim_perimeter": 4e-17}, {},
+                         {"cmim_area": 1.5e-3, "cmim_perimeter": 4e-11},
+                         {"cmim_area": float("nan"), "cmim_perimeter": 4e-17},
+                         {"cmim_area": 1.5e-15, "cmim_perimeter": -4e-17}):
+            with self.assertRaises(model.BenchError, msg=str(measures)):
+                model.cmim_density(measures)
+
+    def test_block_runs_write_the_offset_deck_with_the_corner_plates(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder) / "cells.spice"
+            netlist.write_text(FRONTEND)
+
+            class Corner:
+                pass
+
+            Corner.netlist = netlist
+            written = {}
+
+            def run_block(corner, name, values=None):
+                written[name] = values
+                return Path(folder), {"cmim_area": 1.35e-15, "cmim_perimeter": 4e-17}
+
+            original = model.run_block
+            model.run_block = run_block
+            try:
+                with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                    density, runs = model.block_runs(Corner, pool, ("string", "offset"))
+                    model.finished(runs)
+            finally:
+                model.run_block = original
+            self.assertEqual(density, (1.35e-15, 4e-17))
+            self.assertEqual(sorted(written), ["offset", "plates", "string"])
+            self.assertIsNone(written["string"])
+            self.assertAlmostEqual(written["offset"]["c_in"], 543.2e-15, delta=1e-20)
+            self.assertAlmostEqual(written["offset"]["c_gain"], 5.72e-15, delta=1e-20)
 
     def test_plate_sizes_go_into_the_offset_deck(self):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
             netlist = folder / "cells.spice"
-            netlist.write_text(".subckt konlad_frontend VDD VSS\nxcin TOPP in cap_cmim w=20u l=20u\n"
-                               "xcg TOPP gain cap_cmim w=2u l=2u\n.ends\n")
-            c_in, c_gain = model.plate_sizes(netlist)
+            netlist.write_text(FRONTEND)
+            c_in, c_gain = model.plate_sizes(netlist, TYPICAL_CMIM)
             self.assertAlmostEqual(c_in, 603.2e-15, delta=1e-20)
             self.assertAlmostEqual(c_gain, 6.32e-15, delta=1e-20)
             deck = folder / "block.sp"
@@ -297,7 +350,7 @@ class Helpers(unittest.TestCase):
                 header = folder / "header.spice"
 
             Corner.netlist = netlist
-            lines = model.block_deck(Corner, deck, model.block_values(Corner, "offset")).splitlines()
+            lines = model.block_deck(Corner, deck, model.block_values("offset", (c_in, c_gain))).splitlines()
             self.assertEqual(lines[0], "Title")
             self.assertEqual(lines[3], ".param c_in=6.032e-13 c_gain=6.32e-15")
             self.assertLess(lines.index(lines[3]), lines.index(".param c_ratio={c_gain/c_in}"))
