@@ -10,13 +10,13 @@ xbias vdd 0 ibias bias_n1 bias_n2 bias_n3 bias_c1 bias_c2 bias_c3 konlad_bias
 * top plates on Cin and Cr, bottom plates on the DAC
 vdac_source dac_drive 0 {vrefl + 0.4}
 rdac dac_drive dac 10k
-xcin top_p dac cap_cmim w=31.6u l=31.6u
-xcr top_n dac cap_cmim w=31.6u l=31.6u
+xcin top_p dac cap_cmim w=44.7u l=44.7u
+xcr top_n dac cap_cmim w=44.7u l=44.7u
 ctop_p top_p 0 12f
 ctop_n top_n 0 12f
 * AZ switch bootstrap, as in konlad_frontend
-xboot_p boot_p dac cap_cmim w=3.6u l=3.6u
-xboot_n boot_n dac cap_cmim w=3.6u l=3.6u
+xboot_p boot_p dac cap_cmim w=5.1u l=5.1u
+xboot_n boot_n dac cap_cmim w=5.1u l=5.1u
 
 * While AZ is low every plate floats on the charge stored at auto-zero, which leakage alone
 * cannot set at DC. The inductors hold the plates at VCM for the operating point and are

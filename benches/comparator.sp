@@ -22,7 +22,7 @@ Konlad comparator: +/-390 uV decisions, each after an opposite full-scale decisi
 * konlad_frontend and must follow them.
 .param lsb={(vrefh - vrefl)/1024}
 .param vin_level=0.6
-.param c_in={31.6*31.6*1.5 + 4*31.6*0.04} c_gain={2.2*2.2*1.5 + 4*2.2*0.04}
+.param c_in={44.7*44.7*1.5 + 4*44.7*0.04} c_gain={3.11*3.11*1.5 + 4*3.11*0.04}
 .param c_ratio={c_gain/c_in}
 .param va_level={vrefl + 3.5*lsb} vb_level={va_level + 0.5*lsb}
 .param trip={(vin_level + c_ratio*vrefl)/(1 + c_ratio) + vb_level - va_level}
@@ -120,8 +120,9 @@ let t_low = latch[10]
 let t_after = latch[13]
 let t_step = 9*period + 10n
 
-* The COMP bridge makes ngspice cut trtol to 1 for the whole circuit; 7 is its default.
-set xtrtol=7
+* The COMP bridge makes ngspice cut trtol to 1 for the whole circuit, and that is kept: with
+* xtrtol=7 some mismatch samples at ss_cold stopped on their time step at a latch clock edge
+* during auto-zero, where the latch resolves a near-zero input.
 
 * coarse-node source and 0.4 V steps, then the mid-tap source and 16 LSB steps
 * A 20 ns step ceiling costs a quarter less CPU than the 5 ns that tran's step would set, and

@@ -49,19 +49,19 @@ def deciding_bit(code):
 
 
 def trials(code):
-    """Tentative codes of the SAR's ten trials for an input at the transition into code.
+    """Tentative codes of the SAR's ten trials for an input just above the transition into code.
 
-    The trials above the deciding one follow code's own bits. The deciding trial is taken as
-    kept, as for an input just above the transition, and so are the trials after it.
+    The trials follow code's own bits, so the deciding trial is kept and every trial after it
+    is rejected.
     """
-    bit = deciding_bit(code)
     sequence, kept = [], 0
+    deciding_bit(code)
     for position in range(BITS - 1, -1, -1):
         tentative = kept | (1 << position)
         sequence.append(tentative)
-        if position < bit or code >> position & 1:
+        if code >> position & 1:
             kept = tentative
-    if kept != code | ((1 << bit) - 1):
+    if kept != code:
         raise BenchError(f"the trials for code {code} end at {kept}")
     return sequence
 
@@ -85,8 +85,7 @@ def history(code, lsb, kind):
         inputs[steps[0]], inputs[steps[1]] = GAIN_STEP, -GAIN_STEP
     elif kind != "real":
         raise BenchError(f"no history named {kind}")
-    final = code | ((1 << deciding_bit(code)) - 1)
-    return inputs + [(final - code) * lsb]
+    return inputs + [0.0]
 
 
 def gain_trials():
@@ -187,7 +186,7 @@ def zeroing(ratio, top_gain):
     ]
 
 
-def deck(corner, code, ratio, delay):
+def deck(corner, code, ratio, delay, c_in=3e-12):
     conversions = [history(code, corner.lsb, kind) for kind in KINDS]
     deciding = BITS - 1 - deciding_bit(code)
     lines = control_lines(len(conversions), delay)
@@ -206,7 +205,7 @@ def deck(corner, code, ratio, delay):
     differences = [f"let {name} = v({positive}) - v({negative})" for name, (positive, negative) in HELD.items()]
     saves = sorted({f"v({node})" for pair in HELD.values() for node in pair} | {"v(vdac)"})
     # top plates per VIN, Cin over everything on the plate; 20 fF stands for the rest
-    top_gain = -1 / (1 + ratio) * 1500 / 1520
+    top_gain = -1 / (1 + ratio) * c_in / (c_in + 20e-15)
     control = [line.replace("{t_stop}", f"{stop:.12g}") for line in zeroing(ratio, top_gain)]
     return "\n".join([
         f"* Konlad comparator history at {corner.name}, transition into code {code}",
@@ -235,7 +234,7 @@ def deck(corner, code, ratio, delay):
         *[f"v{name}_source {name}_drive 0 pwl({points})\nr{name} {name}_drive {name} 1k" for name, points in lines.items()],
         "xcomparator vdd 0 vin vdac vrefl va vb vcm ibias sample conv az clk comp konlad_comparator",
         "ccomp comp 0 5f",
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-5",
         f".save {' '.join(saves)}",
         ".control",
         # The latch's edges need no tighter truncation tolerance than ngspice's default of 7.
@@ -252,10 +251,10 @@ def deck(corner, code, ratio, delay):
 
 # Figures
 
-def run_deck(corner, code, ratio, delay):
+def run_deck(corner, code, ratio, delay, c_in):
     folder = corner.folder / f"history_{code}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(corner, code, ratio, delay))
+    (folder / "run.sp").write_text(deck(corner, code, ratio, delay, c_in))
     returncode, cpu = adc.ngspice(folder, "run")
     text = (folder / "run.log").read_text(errors="replace")
     failure = adc.FAILURE.search(text)
@@ -288,6 +287,8 @@ def memory(measures):
             raise BenchError(f"the {name} nodes do not follow the gain steps ({gains[name]:.3g} V/V)")
     moved = {name: reading(measures, "real", "decide", name) - reading(measures, "flat", "decide", name)
              for name in ("top", "stage1", "stage2", "stage3", "middle1", "middle2", "middle3")}
+    if any(value != value for value in moved.values()):
+        raise BenchError("a held node's reading is not a number")
     shares = {"top": moved["top"] / gains["top"]}
     for before, after, share in (("top", "stage1", "plates2"), ("stage1", "stage2", "plates3"),
                                  ("stage2", "stage3", "latch_plates")):
@@ -315,7 +316,7 @@ def main(argv=None):
         c_in, c_gain = model.plate_sizes(corner.netlist, model.cmim_density(plates))
         delay = adc.logic_delay()
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-            runs = {code: pool.submit(run_deck, corner, code, c_gain / c_in, delay) for code in arguments.codes}
+            runs = {code: pool.submit(run_deck, corner, code, c_gain / c_in, delay, c_in) for code in arguments.codes}
             results = {code: run.result() for code, run in runs.items()}
         errors = []
         for code, (measures, _) in results.items():

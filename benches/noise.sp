@@ -21,11 +21,11 @@ vin_source vin_drive 0 dc {vrefl + 0.4} ac 1
 rin vin_drive vin 1k noisy=0
 vdac_source dac_drive 0 {vrefl + 0.4}
 rdac dac_drive dac 10k noisy=0
-xcin top_p vin cap_cmim w=31.6u l=31.6u
-xcr top_n dac cap_cmim w=31.6u l=31.6u
+xcin top_p vin cap_cmim w=44.7u l=44.7u
+xcr top_n dac cap_cmim w=44.7u l=44.7u
 * AZ switch bootstrap plates, as in the frontend
-xboot_p boot_p vin cap_cmim w=3.6u l=3.6u
-xboot_n boot_n dac cap_cmim w=3.6u l=3.6u
+xboot_p boot_p vin cap_cmim w=5.1u l=5.1u
+xboot_n boot_n dac cap_cmim w=5.1u l=5.1u
 ctop_p top_p 0 12f
 ctop_n top_n 0 12f
 

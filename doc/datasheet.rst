@@ -361,9 +361,11 @@ Open items
 ----------
 
 The preamp chain's input noise, estimated from .noise, is 122, 102 and 146 uV rms at tt,
-ss_cold and ff_hot against a 100 uV goal, so that stretch goal is missed. The DAC time constant at ss_cold is 68 to 76 ns against a 60 ns budget,
-while the string settles within its 700 ns limit. The full list, with the layout and
-simulator items, is signoff/pending.
+ss_cold and ff_hot against a 100 uV goal, so that stretch goal is missed. The DAC time
+constant at ss_cold, fitted to the tail of a step, is 57.0 ns against a 60 ns budget, which
+leaves little margin, while the string settles within its 700 ns limit (agreement bench of the
+8-core run on a914a75, extracted string). The full list, with the layout and simulator items,
+is signoff/pending.
 
 Sources
 -------

@@ -468,3 +468,57 @@ a retry. The whole-converter runs took 81.9 minutes of it against 115: about 15 
 were the retries, and the rest came with the clock edges on breakpoints (a two-conversion run at
 tt took 85.5 s of CPU against 103 s, both with all 8 cores busy); how much of that is the 2 ns
 first steps that were tried and thrown away was not measured apart.
+
+History of a conversion held at 105 C
+-------------------------------------
+
+At ff_hot the transistor converter's transitions around the major carry moved by up to 0.9 LSB
+against the model, with opposite signs on either side of the carry, where the trial histories
+are mirror images. The history bench (a schematic comparator driven through the SAR's own trial
+levels into the transitions into codes 2, 511, 512, 513 and 1022, against the same input with
+the trials held at the trip level) put the input-referred difference between histories at
+991 uV at ff_hot, 229 uV at tt and 54 uV at ss_cold. It splits the error by held node: at ff_hot
+the storage plates in front of the second preamp carried about half of it, the top plates most
+of the rest, and the latch under 10 uV. The cause is the gate current of the preamps' PMOS input
+pairs. In this kit it grows steeply with temperature (21 pA into an 8/0.5 um pair device at
+0.45 V of gate drive at ff_hot, 3 pA at tt), it changes with the pair's imbalance, and so every
+trial that overdrives the chain charges the held plates by an amount that depends on the
+sign of the overdrive. A DC sweep of single devices showed that it scales with W far more than
+with L (4.2 pA for 2/0.25 against 5.2 pA for 2/0.5 and 21 pA for 8/0.5, ng=2), so it is mostly
+the gate-edge term. The AZ switches matter only for plates pulled near VSS: the NMOS 0.6/0.13
+passes 1 nA with 0.4 V across it and its source at 0 V at ff_hot, and a longer switch passes
+more, not less.
+
+The figures below come from the history bench on the schematic, with signoff sim at each corner.
+
+1. Storage capacitors from 11.5 to 23 um square (about 0.2 to 0.8 pF): 516 uV at ff_hot.
+2. As 1, with the input pairs from 8/0.5 um (ng=2) to 2/0.5 um: 240 uV at ff_hot, and the chain
+   gain fell from 880 to 262.
+3. Input pairs of 2/0.25 um, Cin, Cg, Cr and the bootstrap plates doubled in area (Cin 3 pF),
+   and storage capacitors of 45 um square: 63 uV at ff_hot, within the 78 uV of the history row.
+   The storage plates are charged through the stage's 250 kOhm output resistance while AZ is
+   high, and at 3 pF that took about 0.8 us against the 2.3 us of auto-zero after the sampling
+   kick. The comparator bench then gave two wrong decisions in every one of its 20 samples at
+   ss_cold, so the storage capacitors went back to 28 um square (1.2 pF), where the comparator
+   bench makes no wrong decision in 20 samples at ss_cold.
+
+The build keeps the third attempt with 28 um storage plates: 103.3 uV at ff_hot, 21.5 uV at tt
+and 5.6 uV at ss_cold, against 991, 229 and 54 uV before. At ff_hot the top plates carry 18 to
+23 uV of it and the storage plates of the second preamp 15 to 21 uV. The row is still missed at
+ff_hot and is on the pending list with this figure. The trade is paid in noise, because the
+small pair's flicker noise is higher: the stretch row preamp_noise reads about 273 uV at ff_hot
+and 206 uV at ss_cold against 146 and 102 uV before (the kT/C part fell from 87 to 62 uV at
+ff_hot with the larger Cin). The AZ time constant of the top plates went from 44 to 86 ns at
+ss_cold (limit 100 ns) and the first CMFB loop's phase margin from 65.4 to 62.0 degrees at
+ss_cold.
+
+Two bench changes came with this. In the history bench a reltol of 1e-4 left up to 16 uV of
+difference between two conversions at code 512, where the two histories are the same up to the
+deciding trial; with 1e-5 it was 0.2 uV, so the bench runs at 1e-5. In the comparator bench,
+with the new pair, a few mismatch samples at ss_cold stopped on their time step at the latch's
+clock edge during auto-zero under XSPICE trtol 7. With ngspice's own trtol of 1 for XSPICE, or a
+5 ns step ceiling, they ran through, each at about half more CPU (18.4 s against 11.9 s for one
+sample), and trtol 1 was taken.
+
+Cutting the rest needs a lower gate current per unit of gm in the second preamp, or a longer
+auto-zero phase so that larger storage plates can settle. Neither was tried.

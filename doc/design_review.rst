@@ -280,9 +280,52 @@ a914a75 (2026-12-25) unless the row names another.
      - Area, coupling into the DAC path, and the layout's maintainability
      - Not built yet. The column lines, row buses and selector trees will be drawn
        explicitly beside the array, without a router, when the string is next redrawn for
-       the macro floorplan. Until then the layout stands as it is, and RF17's reduction keeps
-       the trunks' coupling into the DAC path in every extracted run.
+       the macro floorplan. Until then the layout stands as it is. RF17's reduction moves the
+       trunks' coupling into the DAC path to ground in every extracted run, so those runs miss
+       the kick of the trunks as well (RF17, pending list).
      - None yet
+   * - RF25
+     - The locked row model_agreement is defined over the eight DC inputs, but the agreement
+       bench took code_diff_lsb over the bracket pairs. A pair counted only as a miss or not,
+       so it could neither size nor sign a miss, and the lower input of every pair was its
+       deck's first conversion after power-up.
+     - A locked row measured another figure than the one its limit names
+     - The agreement bench converts the eight DC inputs again and takes code_diff_lsb over
+       them alone. Every pair follows a DC input in its own deck, so no bracket input is a
+       deck's first conversion, while the DC input that leads each deck still is. Each pair
+       prints its own figure, bracket_shift_CODE_lsb, from the sum of its two codes (0 within
+       a quarter LSB of the model's transition, 0.5 a quarter to three quarters above it, -1
+       three quarters to 1.25 below it), and a line that says which side. The pairs sit at
+       codes 2, 400, 511, 512, 513 and 1022, so the carry into 512 is among them.
+     - Unit tests in tests/test_agreement.py (difference over the DC inputs only, shifts with
+       their sign in both orders, every pair after a DC input, garbled input) pass. No run of
+       the agreement bench on the transistors has been recorded since the change, at any
+       corner.
+   * - RF27
+     - benches/model.py typed the cap_cmim area density as 1.5 fF/um2 at every corner, while
+       the kit scales it by 0.9 at ff_hot and 1.1 at ss_cold, so c_in_ff read 1502.9 fF at
+       every corner.
+     - Minor: a printed figure was 10 % off at two corners, and Cg/Cin barely moves
+     - The plates block (benches/blocks/cmim_density.sp) reads the area and perimeter density
+       of cap_cmim from the kit's model at the corner, ahead of every other block run. Cin and
+       Cg are sized from it, and the offset block is written with them.
+     - Linearity bench without mismatch (signoff sim, 2026-12-26): area density 1.5, 1.65 and
+       1.35 fF/um2 at tt, ss_cold and ff_hot, c_in_ff 1502.9 and 1652.7 fF and cap_ratio
+       0.0050649 and 0.0050451 at tt and ss_cold. The ff_hot run stopped in the model after
+       its block runs, so its density is read from the plates block's log. The unit tests of
+       the density in tests/test_model.py pass.
+   * - RF28
+     - The RF23 row said that the reduction keeps the control trunks' coupling into the DAC
+       path, which layout/reduce_extraction.py grounds. The datasheet gave the DAC time
+       constant at ss_cold as 68 to 76 ns, over its budget, while the tail fit gives 57.0 ns.
+       The README's INL row showed 0.397 LSB of margin without saying that the model misses
+       the transistors by more than a quarter LSB at ff_hot.
+     - Documents claimed what the code does not do
+     - The RF23 row says that the reduction grounds that coupling. The datasheet quotes the
+       tail fit at ss_cold. The README's DNL and INL rows, both worst at ff_hot, say that the
+       transistors disagree with the model there until model_bracket_misses is 0.
+     - Reading. The 57.0 ns is the agreement bench's tail fit at ss_cold in the 8-core run on
+       a914a75.
    * - R2-1
      - One LSB is about 27 Ohm of coarse string, so a 14 Ohm row turn adds 0.5 LSB at
        code 256, and a capacitance-only extraction hides it.

@@ -40,16 +40,18 @@ xref_b_p bottom_ref conv_b VB VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.6
 * capacitors
 * Metal5 plate (MINUS) on the driven side, TopMetal1 plate on the top-plate nodes.
 * Cr is built from copies of the Cin and Cg layouts so that Cr = Cin + Cg tracks over process.
-xcin TOPP bottom_in cap_cmim w=31.6u l=31.6u
-xcg TOPP bottom_gain cap_cmim w=2.2u l=2.2u
-xcr_main TOPN bottom_ref cap_cmim w=31.6u l=31.6u
-xcr_trim TOPN bottom_ref cap_cmim w=2.2u l=2.2u
+* Cin is 3 pF so that the first pair's gate current moves the top plates by little, and the
+* AZ time constant that it sets stays under 100 ns at ss_cold.
+xcin TOPP bottom_in cap_cmim w=44.7u l=44.7u
+xcg TOPP bottom_gain cap_cmim w=3.11u l=3.11u
+xcr_main TOPN bottom_ref cap_cmim w=44.7u l=44.7u
+xcr_trim TOPN bottom_ref cap_cmim w=3.11u l=3.11u
 
 * AZ switch bootstrap, to the middle nodes of the first preamp's input AZ switches
-* 20 fF against about 0.5 fF on the middle node moves it slightly more than the top plate
+* 40 fF against about 0.5 fF on the middle node moves it slightly more than the top plate
 * moves, so the outer device is left with a few mV across it.
-xboot_p BOOTP bottom_in cap_cmim w=3.6u l=3.6u
-xboot_n BOOTN bottom_ref cap_cmim w=3.6u l=3.6u
+xboot_p BOOTP bottom_in cap_cmim w=5.1u l=5.1u
+xboot_n BOOTN bottom_ref cap_cmim w=5.1u l=5.1u
 
 * plate and wire parasitics
 * Metal5 plates to substrate, estimate 0.01 fF/um2 over 1000 um2

@@ -25,11 +25,13 @@ xbias_n IBN IBN VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u p
 xbias_c IBC IBC VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * input stage
-* The offset is stored, so the pair is sized for flicker noise rather than matching. 8/0.5 keeps
-* the chain under 100 uV rms, and still leaves about 0.19 V across the tail at ss_cold.
+* The gates sit on held plates, and their tunnelling current at 105 C follows the pair's
+* imbalance and so the conversion's history. It grows with W far more than with L, so the pair
+* is narrow and short: 2/0.25 keeps the history error within 0.1 LSB at ff_hot, at the cost of
+* flicker noise that 8/0.5 kept lower.
 xtail tail IBN VDD VDD sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
-xin_p amp_n INP tail VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-xin_n amp_p INN tail VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
+xin_p amp_n INP tail VDD sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xin_n amp_p INN tail VDD sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * CMFB-controlled loads
 * Short L keeps the gate area on CMO small, which sets the second pole of the CMFB loop.
@@ -68,7 +70,8 @@ xcm_diode_d cm_drain cm_drain VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1 ad=0.085p a
 xcm_diode_o CMO CMO VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
 
 * offset storage caps, TopMetal1 plate on the floating far side
-xstore_p OUTP amp_p cap_cmim w=11.5u l=11.5u
-xstore_n OUTN amp_n cap_cmim w=11.5u l=11.5u
+* The next stage's gate current walks these plates during a conversion, so they are large.
+xstore_p OUTP amp_p cap_cmim w=28u l=28u
+xstore_n OUTN amp_n cap_cmim w=28u l=28u
 
 .ends konlad_preamp

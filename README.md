@@ -55,9 +55,9 @@ converter for an integrator.
 
 | Figure | Limit | Result | Margin | Where | Netlist |
 |---|---|---|---|---|---|
-| Worst DNL, 20 mismatch samples a corner | 0.5 LSB | 0.050 to 0.201 LSB | 0.299 LSB | ff_hot | model, extracted string |
+| Worst DNL, 20 mismatch samples a corner | 0.5 LSB | 0.050 to 0.201 LSB | 0.299 LSB, though at ff_hot the transistors disagree with the model until model_bracket_misses is 0 | ff_hot | model, extracted string |
 | Missing codes, 20 mismatch samples a corner | 0 | 0 | | every corner | model, extracted string |
-| Worst INL after trim, endpoint fit, 20 mismatch samples a corner | 1 LSB | 0.150 to 0.603 LSB | 0.397 LSB | ff_hot | model, extracted string |
+| Worst INL after trim, endpoint fit, 20 mismatch samples a corner | 1 LSB | 0.150 to 0.603 LSB | 0.397 LSB, though at ff_hot the transistors disagree with the model until model_bracket_misses is 0 | ff_hot | model, extracted string |
 | Worst DNL without mismatch | 0.5 LSB | 0.051 LSB | 0.449 LSB | tt | model, extracted string |
 | Worst model code minus transistor code, pairs a quarter LSB either side of four model transitions | 1 LSB | 1 LSB at tt and ff_hot, 0 at ss_cold | 0 | tt, ff_hot | model and extracted string |
 | Pairs whose transistor codes differ from the model's (project row) | 0 | 1 at tt, 0 at ss_cold, 4 at ff_hot | missed, pending | ff_hot | model and extracted string |
