@@ -93,6 +93,26 @@ def figure(measures, name, block):
     return value
 
 
+# History term
+
+def history_term(measures):
+    """Per-trial move of the comparator's zero, (sign part, V; part per volt of overdrive, V/V).
+
+    The offset block holds the chain past its zero for a few trials at two overdrives of
+    opposite sign and reads how far the zero moved per trial. The model takes the move of one
+    trial as sat * sign(d) + lin * d, where d is VIN above the trial level, and the two readings
+    fix sat and lin.
+    """
+    plus_v = figure(measures, "history_plus_v", "offset")
+    minus_v = figure(measures, "history_minus_v", "offset")
+    plus = figure(measures, "history_plus_uv", "offset") * 1e-6
+    minus = figure(measures, "history_minus_uv", "offset") * 1e-6
+    if not plus_v > 0 > minus_v:
+        raise BenchError(f"the history overdrives {plus_v} and {minus_v} V do not lie either side of zero")
+    lin = (plus + minus) / (plus_v + minus_v)
+    return plus - lin * plus_v, lin
+
+
 # String levels
 
 def read_columns(path, count):
@@ -381,6 +401,7 @@ def parameters(corner, blocks, words, density):
     time, vdac = read_step(dac_folder / "dac_step.txt")
     tau, tail_from, tail_to = tail_tau(time, vdac, figure(dac, "clock_edge_ns", "dac") * 1e-9, corner.lsb)
     _, offset = blocks["offset"]
+    history_sat, history_lin = history_term(offset)
     c_in, c_gain = plate_sizes(corner.netlist, density)
     chain = ktc = 0.0
     if "noise" in blocks:
@@ -392,6 +413,8 @@ def parameters(corner, blocks, words, density):
         "vrefh": corner.vrefh,
         "cap_ratio": c_gain / c_in,
         "offset": figure(offset, "offset_uv", "offset") * 1e-6,
+        "history_sat": history_sat,
+        "history_lin": history_lin,
         "decision_noise": chain,
         "sample_noise": math.hypot(ktc, chain),
         "tau": tau,
@@ -469,6 +492,8 @@ def print_parameters(corner, values, blocks):
     print(f"dac_fit_to_ns = {values['tail_to'] * 1e9:.4g}")
     print(f"control_delay_ns = {values['control_delay'] * 1e9:.4g}")
     print(f"offset_uv = {values['offset'] * 1e6:.4g}")
+    print(f"history_sat_uv = {values['history_sat'] * 1e6:.4g}")
+    print(f"history_lin_uv_per_v = {values['history_lin'] * 1e6:.4g}")
     noise = math.hypot(values['sample_noise'], values['decision_noise'])
     if noise > 0:
         print(f"noise_lsb = {noise / corner.lsb:.4g}")

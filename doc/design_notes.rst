@@ -522,3 +522,23 @@ sample), and trtol 1 was taken.
 
 Cutting the rest needs a lower gate current per unit of gm in the second preamp, or a longer
 auto-zero phase so that larger storage plates can settle. Neither was tried.
+
+History term of the model
+-------------------------
+
+What the circuit keeps of a conversion's history at ff_hot is above 0.05 LSB, so the model
+carries it. The offset block run, after its search for the latch threshold, holds the chain for
+four trials at 0.1 V of overdrive (VIN above the trial level), puts it back on its zero and reads
+how far the zero moved, then does the same at -0.4 V. The model moves the zero of every later
+trial of the conversion by sat sign(d) + lin d for each trial of overdrive d, and fits sat and lin
+to the two readings. At ff_hot without mismatch (linearity bench, signoff sim) it read 6.57 uV a
+trial and 16.46 uV per volt. Eight trials of 0.1 V and four gave the same fit within 0.1 uV.
+
+Put through the trial sequences of the history bench, this term gives 65.5, 52.4, 0, -52.4 and
+-65.5 uV at the transitions into codes 1022, 511, 512, 513 and 2, where the history bench read
+53.5, 37.3, 0.0, -34.6 and -49.8 uV. The sign part counts every small trial near the end of the
+search as a full one, while the chain only swings fully on overdrives above a few tens of
+millivolts, so the model overstates the history by 12 to 18 uV (at most 0.02 LSB) and errs on
+the side of a larger carry error. The extra four trials and the reading cost the offset block
+about 3 s of CPU at ff_hot (8.4 s against 5.5 s). The model's worst DNL and INL without mismatch
+at ff_hot came to 0.151 and 0.466 LSB with the term.

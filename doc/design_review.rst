@@ -284,6 +284,23 @@ a914a75 (2026-12-25) unless the row names another.
        trunks' coupling into the DAC path to ground in every extracted run, so those runs miss
        the kick of the trunks as well (RF17, pending list).
      - None yet
+   * - RF24
+     - At ff_hot the transistor converter's transitions into codes 511, 512 and 513 lay 0.93,
+       0.41 and -0.11 LSB from the model's, so codes 511 and 512 were about half an LSB narrow,
+       and the error changed sign across the carry, where the trial histories are mirror
+       images.
+     - Blocks the DNL limit at ff_hot on the circuit
+     - The history bench (benches/history.py) drives the schematic comparator through the
+       SAR's own trial levels into the transitions into codes 2, 511, 512, 513 and 1022 and
+       splits the error between histories by held node. The cause is the input pairs' gate
+       current at 105 C. The pairs went from 8/0.5 to 2/0.25 um, Cin to 3 pF and the storage
+       plates from 11.5 to 28 um square (design notes, History of a conversion held at 105 C,
+       with the three attempts). The remaining 0.13 LSB at ff_hot is not yet a term of the
+       model.
+     - History bench (signoff sim, 2026-12-26, schematic): 991, 229 and 54 uV before, 103.3,
+       21.5 and 5.5 uV after at ff_hot, tt and ss_cold, against 78 uV, so the row is missed at
+       ff_hot (pending list). The comparator bench made no wrong decision in 20 samples at
+       every corner, and the three CMFB margins, start-up and the AZ time constant stay met.
    * - RF25
      - The locked row model_agreement is defined over the eight DC inputs, but the agreement
        bench took code_diff_lsb over the bracket pairs. A pair counted only as a miss or not,
@@ -301,6 +318,18 @@ a914a75 (2026-12-25) unless the row names another.
        their sign in both orders, every pair after a DC input, garbled input) pass. No run of
        the agreement bench on the transistors has been recorded since the change, at any
        corner.
+   * - RF26
+     - spice/konlad_adc.sp has a second clock port, 1 kOhm stands for the latch's clock
+       buffer, and the offset block opens AZ at the latch's clock edge while the converter
+       opens it one logic output delay later.
+     - The macro would carry two clock pins, and the block's timing is not the converter's
+     - Not built yet. The single CLK pin and the latch's clock buffer come with the drawn
+       comparator. The delay is bounded at 1 ns by the routed logic (CLK to AZ 0.95 ns at its
+       slow corner and 0.36 ns at its fast corner, OpenSTA on the flow's result). With that
+       delay in the offset block, the latch's kick on VCM is stored on the top plates through
+       the block's bare 5 kOhm VCM source (738 uV at tt), so the block first needs the
+       string's own loading on VCM, VA and VB (pending list).
+     - OpenSTA query and offset block runs by hand at tt and ff_hot (2026-12-26); not in CI
    * - RF27
      - benches/model.py typed the cap_cmim area density as 1.5 fF/um2 at every corner, while
        the kit scales it by 0.9 at ff_hot and 1.1 at ss_cold, so c_in_ff read 1502.9 fF at

@@ -24,6 +24,8 @@ module konlad_model (
     real cap_ratio = 0.0;          // Cg / Cin
     real offset = 0.0;             // comparator offset after auto-zero, referred to VIN
     real decision_noise = 0.0;     // rms, new at every decision
+    real history_sat = 0.0;        // move of the zero per trial, by the sign of its overdrive
+    real history_lin = 0.0;        // and per volt of overdrive, V/V
     real sample_noise = 0.0;       // rms, kT/C and the stored chain noise, new at every sample
     real tau = 0.0;                // DAC time constant, s
     real control_delay = 20e-9;    // falling edge to the switches moving, s
@@ -78,6 +80,8 @@ module konlad_model (
                     else if (name == "cap_ratio") cap_ratio = value;
                     else if (name == "offset") offset = value;
                     else if (name == "decision_noise") decision_noise = value;
+                    else if (name == "history_sat") history_sat = value;
+                    else if (name == "history_lin") history_lin = value;
                     else if (name == "sample_noise") sample_noise = value;
                     else if (name == "tau") tau = value;
                     else if (name == "control_delay") control_delay = value;
@@ -157,16 +161,24 @@ module konlad_model (
 
     // Decision
     // The first preamp sees zero when Cin (VDAC - VIN) + Cg (VDAC - VREFL) = Cr (VB - VA).
-    real vdac, trip, vb_now;
+    // Each trial's overdrive d moves the zero of the later trials of the same conversion by
+    // history_sat sign(d) + history_lin d, through the input pairs' gate current on the held
+    // plates. Auto-zero clears it.
+    real vdac, trip, vb_now, overdrive, history;
 
     always @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             comp <= 1'b0;
+            history = 0.0;
         end else if (conv) begin
             vdac = dac_now();
             vb_now = vb + (int'(offset_code) - table_offset) * offset_step();
             trip = vdac + cap_ratio * (vdac - vrefl) - (1.0 + cap_ratio) * (vb_now - va);
-            comp <= (sampled - trip - offset + decision_noise * normal()) > 0.0;
+            overdrive = sampled - trip;
+            comp <= (overdrive - offset - history + decision_noise * normal()) > 0.0;
+            history = history + history_sat * (overdrive > 0.0 ? 1.0 : (overdrive < 0.0 ? -1.0 : 0.0)) + history_lin * overdrive;
+        end else begin
+            history = 0.0;
         end
     end
 

@@ -112,6 +112,24 @@ class ModelArithmetic(unittest.TestCase):
         codes, output = run_model([0.2 + 99.6 * LSB], text, words=(6, 8))
         self.assertEqual(codes, [99], output)
 
+    def test_history_sign_part_moves_the_end_transitions(self):
+        # Eight trials ahead of the deciding one lie on one side, so 0.1 LSB a trial moves the
+        # transition into 1022 up by 0.8 LSB and that into 2 down by 0.8 LSB. The MSB decides
+        # the transition into 512 with no trial before it.
+        text = parameter_text(ideal_levels(), history_sat=0.1 * LSB)
+        inputs = [0.2 + value * LSB for value in (1022.2, 1022.4, 0.6, 0.8, 511.45, 511.55)]
+        codes, output = run_model(inputs, text)
+        self.assertEqual(codes, [1021, 1022, 1, 2, 511, 512], output)
+        codes, output = run_model(inputs, parameter_text(ideal_levels()))
+        self.assertEqual(codes, [1022, 1022, 1, 1, 511, 512], output)
+
+    def test_history_overdrive_part(self):
+        # Ahead of the transition into 1022 the overdrives add up to about 1004 LSB, so 1e-3 V/V
+        # moves it up by about 1.01 LSB
+        text = parameter_text(ideal_levels(), history_lin=1e-3)
+        codes, output = run_model([0.2 + 1022.45 * LSB, 0.2 + 1022.58 * LSB], text)
+        self.assertEqual(codes, [1021, 1022], output)
+
     def test_garbled_parameters_fail(self):
         codes, _ = run_model([0.6], parameter_text(ideal_levels()[:1000]))
         self.assertIsNone(codes)
@@ -272,6 +290,32 @@ class Wires(unittest.TestCase):
 
 TYPICAL_CMIM = (1.5e-15, 0.04e-15)
 FRONTEND = ".subckt konlad_frontend VDD VSS\nxcin TOPP in cap_cmim w=20u l=20u\nxcg TOPP gain cap_cmim w=2u l=2u\n.ends\n"
+
+
+class History(unittest.TestCase):
+    def test_known_fit(self):
+        measures = {"history_plus_v": 0.1, "history_minus_v": -0.4, "history_plus_uv": 8.0, "history_minus_uv": -13.0}
+        sat, lin = model.history_term(measures)
+        self.assertAlmostEqual(lin, 5e-6 / 0.3, delta=1e-12)
+        self.assertAlmostEqual(sat, 8e-6 - 0.1 * 5e-6 / 0.3, delta=1e-12)
+
+    def test_sign_part_alone_and_swapped(self):
+        sat, lin = model.history_term({"history_plus_v": 0.1, "history_minus_v": -0.4,
+                                       "history_plus_uv": 5.0, "history_minus_uv": -5.0})
+        self.assertAlmostEqual(sat, 5e-6, delta=1e-12)
+        self.assertAlmostEqual(lin, 0.0, delta=1e-12)
+        sat, lin = model.history_term({"history_plus_v": 0.1, "history_minus_v": -0.4,
+                                       "history_plus_uv": -5.0, "history_minus_uv": 5.0})
+        self.assertAlmostEqual(sat, -5e-6, delta=1e-12)
+
+    def test_garbled_fails(self):
+        good = {"history_plus_v": 0.1, "history_minus_v": -0.4, "history_plus_uv": 8.0, "history_minus_uv": -13.0}
+        for change in ({"history_plus_v": -0.1}, {"history_minus_v": 0.2}, {"history_plus_uv": math.nan},
+                       {"history_minus_uv": None}):
+            measures = {**good, **change}
+            measures = {name: value for name, value in measures.items() if value is not None}
+            with self.assertRaises(model.BenchError, msg=str(change)):
+                model.history_term(measures)
 
 
 class Helpers(unittest.TestCase):

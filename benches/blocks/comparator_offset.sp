@@ -74,8 +74,9 @@ let dac_delay = 10n
 let test = 100u
 let budget = 60u
 let last = 11
-let latch = vector(last + 1)*period + half
-let t_stop = latch[last] + 500n
+let hold = 4
+let latch = vector(last + 2*hold + 3)*period + half
+let t_stop = latch[last + 2*hold + 2] + 500n
 let readings = vector(last + 1)*0
 let decisions = vector(last + 1)*0
 let tops = vector(last + 1)*0
@@ -185,13 +186,55 @@ while k le last
     let source_level = -difference*dac_scale
     alter vstep_source dc = $&source_level
     delete all
-    if k lt last - 1
+    if k lt last
       let t_next = (k + 2)*period + dac_delay
       stop when time > $&t_next
     end
     resume
   end
   let k = k + 1
+end
+
+* History
+* The gate current of the preamps' input pairs moves the held plates while a trial overdrives
+* the chain, by an amount that follows the trial's sign and size. The level is held for four
+* trials past the chain's zero, then put back on the zero, whose move is read. This is done at
+* a small positive overdrive and at the largest negative one that the SAR asks for (VIN at
+* VREFL against the MSB trial), and the model fits its history term to the two moves.
+let zero_start = difference - readings[last]/gain
+let history_plus = 0.1
+let history_minus = -0.4
+let phase = 0
+let zero_now = zero_start
+while phase lt 2
+  let start = last + 1 + phase*(hold + 1)
+  let difference = zero_now + (phase eq 0)*history_plus + (phase eq 1)*history_minus
+  let source_level = -difference*dac_scale
+  alter vstep_source dc = $&source_level
+  delete all
+  let t_next = (start + hold)*period + dac_delay
+  stop when time > $&t_next
+  resume
+  let difference = zero_now
+  let source_level = -difference*dac_scale
+  alter vstep_source dc = $&source_level
+  delete all
+  if phase eq 0
+    let t_next = (start + hold + 1)*period + dac_delay
+    stop when time > $&t_next
+  end
+  resume
+  let t_read = latch[start + hold] - 2n
+  meas tran stage_p find v(xcomparator.stage3_p) at=$&t_read > /dev/null
+  meas tran stage_n find v(xcomparator.stage3_n) at=$&t_read > /dev/null
+  let zero_after = difference - (stage_p - stage_n)/gain
+  if phase eq 0
+    let history_plus_uv = 1e6*(zero_after - zero_now)/hold
+  else
+    let history_minus_uv = 1e6*(zero_after - zero_now)/hold
+  end
+  let zero_now = zero_after
+  let phase = phase + 1
 end
 
 * sign check
@@ -212,7 +255,7 @@ if have_lower*have_upper
   let latch_offset = (lower + upper)/(2*gain)
 end
 let chain_zero = -test - readings[3]/gain
-let chain_zero_last = difference - readings[last]/gain
+let chain_zero_last = zero_start
 let offset_uv = 1e6*(chain_zero + latch_offset)
 let latch_offset_uv = 1e6*latch_offset
 let offset_drift_uv = 1e6*(chain_zero_last - chain_zero)
@@ -223,6 +266,10 @@ echo latch_offset_uv = $&latch_offset_uv
 echo offset_drift_uv = $&offset_drift_uv
 echo chain_gain = $&chain_gain
 echo decisions_consistent = $&decisions_consistent
+echo history_plus_v = $&history_plus
+echo history_minus_v = $&history_minus
+echo history_plus_uv = $&history_plus_uv
+echo history_minus_uv = $&history_minus_uv
 .endc
 
 .end
