@@ -540,5 +540,5 @@ Put through the trial sequences of the history bench, this term gives 65.5, 52.4
 search as a full one, while the chain only swings fully on overdrives above a few tens of
 millivolts, so the model overstates the history by 12 to 18 uV (at most 0.02 LSB) and errs on
 the side of a larger carry error. The extra four trials and the reading cost the offset block
-about 3 s of CPU at ff_hot (8.4 s against 5.5 s). The model's worst DNL and INL without mismatch
+about 4 s of CPU at ff_hot (8.4 s against 4.7 s, one run by hand). The model's worst DNL and INL without mismatch
 at ff_hot came to 0.151 and 0.466 LSB with the term.
