@@ -43,7 +43,7 @@ def block_deck(corner, path, values=None):
     """A block deck with the corner's header and netlists after its title, and its includes made absolute.
 
     values go in as one .param line after the netlists, for figures that the deck takes from
-    the netlist under judgment.
+    the netlist under judgment or from the bridges file.
     """
     try:
         lines = Path(path).read_text().splitlines()
@@ -64,7 +64,7 @@ def block_deck(corner, path, values=None):
 def block_values(name, plates):
     if name == "offset":
         c_in, c_gain = plates
-        return {"c_in": c_in, "c_gain": c_gain}
+        return {"c_in": c_in, "c_gain": c_gain, "logic_delay": adc.logic_delay()}
     return None
 
 

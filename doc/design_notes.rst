@@ -542,3 +542,27 @@ millivolts, so the model overstates the history by 12 to 18 uV (at most 0.02 LSB
 the side of a larger carry error. The extra four trials and the reading cost the offset block
 about 4 s of CPU at ff_hot (8.4 s against 4.7 s, one run by hand). The model's worst DNL and INL without mismatch
 at ff_hot came to 0.151 and 0.466 LSB with the term.
+
+Offset block opened AZ at the latch's clock edge
+------------------------------------------------
+
+The offset block opened AZ at the rising clock edge at which the latch fires, while in the
+converter AZ reaches the comparator one logic output delay after that edge. The block now
+opens AZ logic_delay after the edge, and the model's block runner writes logic_delay into the
+deck from the bridges file. That 1 ns is an upper bound: the flow bench reports only the worst
+path of each group, so we read CLK to AZ falling from its routed netlist and parasitics with
+OpenSTA (10 fF on AZ, 5 % derate, by hand on 00327be), which gave 0.95 ns at the platform's slow
+Liberty corner and 0.36 ns at its fast one. These are the logic's corners, not the analog ones.
+
+With the delay alone, on the comparator with 8/0.5 um pairs, the block's offset at tt went from
+1.2 to 738 uV and at ff_hot from 28.9 to 6220 uV. The latch's clock edge kicks VCM by about
+17 mV through the latch's own AZ switches, the first preamp's AZ switches pass it onto both top
+plates, and Cr's bottom plate on VA follows its top plate where Cin's is held by VIN, so AZ
+opening 1 ns later stores a difference. The block drove VCM, VA and VB through bare resistors,
+while in the converter they are nodes of the string with its capacitance. An AC run of the
+extracted string at tt (segment 32, production words) gave VCM 5.08 kOhm falling to 3.16 kOhm
+at 10 MHz, VA 42.5 to 30.7 kOhm and VB 54.4 to 37.9 kOhm, which single poles of 5.1 kOhm and
+3.9 pF, 42 kOhm and 0.36 pF, and 54 kOhm and 0.30 pF follow. With these stand-ins and the delay,
+the block on the present comparator reads 6.4, 9.2 and 34.1 uV at tt, ss_cold and ff_hot
+without mismatch (linearity bench, signoff sim), against 41.6 uV at ff_hot with the stand-ins
+and AZ at the edge, and 39.0 uV with neither.

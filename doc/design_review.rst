@@ -323,13 +323,16 @@ a914a75 (2026-12-25) unless the row names another.
        buffer, and the offset block opens AZ at the latch's clock edge while the converter
        opens it one logic output delay later.
      - The macro would carry two clock pins, and the block's timing is not the converter's
-     - Not built yet. The single CLK pin and the latch's clock buffer come with the drawn
-       comparator. The delay is bounded at 1 ns by the routed logic (CLK to AZ 0.95 ns at its
-       slow corner and 0.36 ns at its fast corner, OpenSTA on the flow's result). With that
-       delay in the offset block, the latch's kick on VCM is stored on the top plates through
-       the block's bare 5 kOhm VCM source (738 uV at tt), so the block first needs the
-       string's own loading on VCM, VA and VB (pending list).
-     - OpenSTA query and offset block runs by hand at tt and ff_hot (2026-12-26); not in CI
+     - The offset block opens AZ logic_delay after the edge, with the delay written from the
+       bridges file, and it drives VCM, VA and VB through single poles fitted to the extracted
+       string's impedance, because the latch's kick on VCM is stored otherwise (design notes,
+       Offset block opened AZ at the latch's clock edge). The 1 ns is a bound from the routed
+       logic (CLK to AZ 0.95 ns at its slow corner and 0.36 ns at its fast corner, OpenSTA on
+       the flow's result). Not built yet: the single CLK pin and the latch's clock buffer,
+       which come with the drawn comparator.
+     - Linearity bench without mismatch (signoff sim, 2026-12-26): offset 6.4, 9.2 and 34.1 uV
+       at tt, ss_cold and ff_hot; the agreement bench of the CI run compares it with the
+       transistors
    * - RF27
      - benches/model.py typed the cap_cmim area density as 1.5 fF/um2 at every corner, while
        the kit scales it by 0.9 at ff_hot and 1.1 at ss_cold, so c_in_ff read 1502.9 fF at

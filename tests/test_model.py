@@ -1,6 +1,7 @@
 import concurrent.futures
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -8,6 +9,7 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import adc  # noqa: E402
 import model  # noqa: E402
 import transfer  # noqa: E402
 
@@ -396,8 +398,43 @@ class Helpers(unittest.TestCase):
             Corner.netlist = netlist
             lines = model.block_deck(Corner, deck, model.block_values("offset", (c_in, c_gain))).splitlines()
             self.assertEqual(lines[0], "Title")
-            self.assertEqual(lines[3], ".param c_in=6.032e-13 c_gain=6.32e-15")
+            self.assertEqual(lines[3], f".param c_in=6.032e-13 c_gain=6.32e-15 logic_delay={adc.logic_delay():.12g}")
             self.assertLess(lines.index(lines[3]), lines.index(".param c_ratio={c_gain/c_in}"))
+
+    def test_offset_deck_opens_az_after_the_bridges_delay(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            bridges = folder / "bridges.sp"
+            bridges.write_text("* bridges\n.param logic_delay=2.5n\n")
+
+            class Corner:
+                header = folder / "header.spice"
+                netlist = folder / "cells.spice"
+
+            original = adc.BRIDGES
+            adc.BRIDGES = bridges
+            try:
+                values = model.block_values("offset", (603.2e-15, 6.32e-15))
+            finally:
+                adc.BRIDGES = original
+            self.assertAlmostEqual(values["logic_delay"], 2.5e-9, delta=1e-18)
+
+            # The delay is defined once, ahead of the timing that uses it
+            lines = model.block_deck(Corner, model.BLOCKS["offset"], values).splitlines()
+            defined = [number for number, line in enumerate(lines)
+                       if re.match(r"(?i)^\.param\b.*\blogic_delay\s*=", line)]
+            self.assertEqual(len(defined), 1)
+            self.assertIn("logic_delay=2.5e-09", lines[defined[0]])
+            timing = next(number for number, line in enumerate(lines) if re.search(r"\bt_az\s*=", line))
+            self.assertLess(defined[0], timing)
+            self.assertIn("t_az={2*period + half + logic_delay}", lines[timing])
+
+    def test_bridges_delay_known_and_garbled(self):
+        self.assertAlmostEqual(adc.logic_delay(".param logic_delay=1n\n"), 1e-9, delta=1e-18)
+        self.assertAlmostEqual(adc.logic_delay(".param logic_delay=350p\n"), 350e-12, delta=1e-18)
+        for text in ("", ".param logic_delay=\n", ".param logic_delay=fast\n", "* .param logic_delay=1n\n"):
+            with self.assertRaises(adc.BenchError, msg=text):
+                adc.logic_delay(text)
 
     def test_code_difference_in_both_orders(self):
         self.assertEqual(model.code_difference([3, 130, 255], [3, 128, 256]), 2)

@@ -8,9 +8,11 @@ Konlad comparator: input-referred offset after auto-zero, preamp chain and latch
 .param r_coarse=82k c_coarse=150f
 
 * clock and control timing
+* AZ opens one logic output delay after the rising edge, as in the converter, where the logic
+* drives it through the output bridges. logic_delay is the bridges file's own value, which the
+* block runner sets ahead of this deck.
 .param period={1/650k} half={period/2} edge=100p
-.param logic_delay=1n
-.param t_sample={period + logic_delay} t_az={2*period + half} t_conv={3*period + logic_delay}
+.param t_sample={period + logic_delay} t_az={2*period + half + logic_delay} t_conv={3*period + logic_delay}
 
 * input and trip level
 * With Cg and Cr the trip level of VDAC is (VIN + c VREFL)/(1 + c) + (VB - VA), c = Cg/Cin,
@@ -30,12 +32,20 @@ vsupply vdd 0 {vdd}
 vrefl_source vrefl_drive 0 {vrefl}
 rrefl vrefl_drive vrefl 10
 crefl vrefl 0 200f
+* VA, VB and VCM as the extracted string drives them
+* The latch fires 1 ns before AZ opens and kicks VCM, so these nodes need the string's
+* capacitance as well as its resistance. Each is a single pole fitted to the extracted string's
+* impedance at tt (AC from 10 kHz to 10 MHz, segment 32 selected, production words): VCM 5.08 kOhm
+* falling to 3.16 kOhm at 10 MHz, VA 42.5 to 30.7 kOhm and VB 54.4 to 37.9 kOhm.
 va_source va_drive 0 {va_level}
-ra va_drive va 60k
+ra va_drive va 42k
+cva va 0 0.36p
 vb_source vb_drive 0 {vb_level}
-rb vb_drive vb 60k
+rb vb_drive vb 54k
+cvb vb 0 0.3p
 vcm_source vcm_drive 0 {vrefl + 0.2}
-rcm vcm_drive vcm 5k
+rcm vcm_drive vcm 5.1k
+cvcm vcm 0 3.9p
 ibias vdd ibias 5u
 
 * input through 1 kOhm
