@@ -566,3 +566,15 @@ at 10 MHz, VA 42.5 to 30.7 kOhm and VB 54.4 to 37.9 kOhm, which single poles of 
 the block on the present comparator reads 6.4, 9.2 and 34.1 uV at tt, ss_cold and ff_hot
 without mismatch (linearity bench, signoff sim), against 41.6 uV at ff_hot with the stand-ins
 and AZ at the edge, and 39.0 uV with neither.
+
+First conversion after power-up
+-------------------------------
+
+Every bracket pair of the agreement bench follows a DC input in its own deck, and that DC input
+is the deck's first conversion after power-up. To show that a first conversion is not special,
+nine whole-converter decks at ff_hot (extracted string, schematic comparator, words 9 and 8)
+each converted the same input three times, at 511.1 to 511.9 LSB above VREFL in steps of
+0.1 LSB (benches/adc.py simulate, by hand on 5ee93e9). Every deck gave the same code three
+times: 511 up to 511.6 LSB and 512 from 511.7 LSB. So the first conversion's transition into
+512 lies in the same 0.1 LSB interval as that of the second and third, and no run needed a
+second solver set.
