@@ -2,6 +2,7 @@
 """Whole-converter transistor runs: conversion decks, code readout, trim, DC error, over-range and supply current."""
 import argparse
 import concurrent.futures
+import math
 import os
 import re
 import shutil
@@ -15,7 +16,6 @@ CYCLES = 13
 DC_CODES = (3, 130, 255, 256, 511, 512, 768, 1020)
 RAIL_CODES = (0, 1023)
 TRIM_TARGETS = {"low": 64, "high": 960}
-SWEEP_STEPS = 9  # quarter-LSB steps, 1 LSB either side of the located transition
 WORDS_FILE = ROOT / "trim" / "words"
 LOGIC = ROOT / "build" / "rtl" / "konlad_sar.vvp"
 RAMP = 100e-9  # supplies, references and the bench current rise from zero over this time
@@ -58,9 +58,17 @@ def stconv_time():
     return start_time() - 30e-9
 
 
+# Read-out
+# DOUT and EOC change once, 1.1 ns after the falling edge that starts cycle 13, so each
+# conversion is read 20 ns into that cycle and a run stops 20 ns after its last read. Reading in
+# the middle of cycle 13 had cost each run the rest of that cycle and one more latch decision.
+READ_DELAY = 20e-9
+STOP_DELAY = 20e-9
+
+
 def read_time(index):
-    """Middle of cycle 13 of conversion index, where EOC is high and DOUT valid."""
-    return start_time() + (CYCLES * index + CYCLES - 0.5) * PERIOD
+    """Early in cycle 13 of conversion index, where EOC is high and DOUT valid."""
+    return start_time() + (CYCLES * index + CYCLES - 1) * PERIOD + READ_DELAY
 
 
 # Decks
@@ -173,10 +181,19 @@ def analog_clock(count, edge):
     return " ".join(points)
 
 
+# Time step
+# Between the bursts at the clock edges the steps run at the ceiling of .tran. A 50 ns ceiling
+# saves a sixth of the time points and moves the comparator's input at the latch instants by
+# under 0.3 uV, no more than going from 20 ns down to 10 ns does (design notes).
+MAX_STEP = 50e-9
+
+
 def deck(corner, levels, words, supply_window=None, options=None):
     """Deck text for back-to-back conversions of the given input voltages."""
     options = options or SOLVER_OPTIONS[0]
-    stop = read_time(len(levels) - 1) + PERIOD / 4
+    stop = read_time(len(levels) - 1) + STOP_DELAY
+    if supply_window:
+        stop = max(stop, supply_window[1])
     measures = []
     for index in range(len(levels)):
         moment = read_time(index)
@@ -209,7 +226,7 @@ def deck(corner, levels, words, supply_window=None, options=None):
         "xadc vdd 0 vin vrefh vrefl ibias clk clk_analog rst_n stconv to3 to2 to1 to0 tg3 tg2 tg1 tg0",
         "+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc konlad_adc",
         f".save {saves}",
-        f".tran 2n {stop:.12g} 0 20n uic",
+        f".tran 2n {stop:.12g} 0 {MAX_STEP:.12g} uic",
         ".control",
         # XSPICE devices make ngspice cut the truncation tolerance trtol from 7 to 1 for the whole
         # circuit. The converter's analog part needs no more than the default of 7, which saves
@@ -314,6 +331,7 @@ def print_run_figures(runs=RUNS):
     if not runs:
         raise BenchError("no whole-converter run finished")
     print(f"solver_retries = {sum(1 for run in runs if run['retries'])}")
+    print(f"conversions = {sum(run['conversions'] for run in runs)}")
     print(f"ngspice_cpu_s = {sum(run['cpu_s'] for run in runs):.1f}")
     print(f"run_cpu_s_worst = {max(run['cpu_s'] for run in runs):.1f}")
     print(f"rejected_points_worst = {max(run['rejected'] for run in runs):.0f}")
@@ -357,7 +375,7 @@ def simulate(corner, name, levels, words, supply_window=None):
               f"so it runs again with '{SOLVER_OPTIONS[attempt + 1]}'", file=sys.stderr)
     measures = parse_measures(text)
     found = codes(measures, len(levels), corner.vdd)
-    RUNS.append({"name": name, "retries": attempt, "cpu_s": spent, **usage(text)})
+    RUNS.append({"name": name, "retries": attempt, "cpu_s": spent, "conversions": len(levels), **usage(text)})
     return found, measures
 
 
@@ -391,15 +409,62 @@ def read_words(path=WORDS_FILE):
     return int(words["offset"]), int(words["gain"])
 
 
-def sweep_levels(corner, transition):
-    """Quarter-LSB steps 1 LSB either side of a located transition."""
-    return [transition + (step - SWEEP_STEPS // 2) * corner.lsb / 4 for step in range(SWEEP_STEPS)]
+# Sweeps
+# A sweep takes the points of one grid, VREFL plus whole quarters of an LSB, within half an LSB of
+# its estimate, and widens by half an LSB at an end whose code is still on the wrong side of the
+# target. The code at the ideal transition places the first estimate within half an LSB, and the
+# first sweep moved by half an LSB a word step places the second within about a quarter, so the
+# second pass needs no locate run. Points beyond a bracketing sweep add nothing to the trim
+# computation's area sum, so the narrow sweep finds the transition that a wide one would.
+SIDES = ("low", "high")
+SWEEP_REACH = 0.5  # LSB either side of the estimate
+SWEEP_WIDENING = 0.5
+SWEEP_REACH_LIMIT = 2.0
+TRIM_STEP_LSB = 0.5  # one word step, at full scale for the gain word
+
+
+def sweep_levels(corner, estimate, below=SWEEP_REACH, above=SWEEP_REACH):
+    """Grid points from below LSB under the estimate to above LSB over it, rising."""
+    quarter = corner.lsb / 4
+    first = math.ceil((estimate - below * corner.lsb - corner.vrefl) / quarter - 1e-6)
+    last = math.floor((estimate + above * corner.lsb - corner.vrefl) / quarter + 1e-6)
+    return [corner.vrefl + index * quarter for index in range(first, last + 1)]
 
 
 def locate(corner, code):
     """Estimate of the transition into target code from the code found at its ideal voltage."""
     target = corner.level(TRIM_TARGETS[code[0]] - 0.5)
     return target + (TRIM_TARGETS[code[0]] - 0.5 - code[1]) * corner.lsb
+
+
+def predict(corner, figures, before, after):
+    """Transitions into both targets with the words after, from the trim figures found with the words before."""
+    try:
+        offset = figures["offset_lsb"] - TRIM_STEP_LSB * (after[0] - before[0])
+        gain = figures["gain_lsb"] - TRIM_STEP_LSB * (after[1] - before[1])
+    except (KeyError, TypeError, IndexError):
+        raise BenchError(f"cannot predict the transitions from {figures} and words {before} and {after}") from None
+    if not (math.isfinite(offset) and math.isfinite(gain)):
+        raise BenchError(f"cannot predict the transitions from {figures}")
+    ideal = {side: TRIM_TARGETS[side] - 0.5 for side in SIDES}
+    return {side: corner.level(ideal[side] + offset + ideal[side] * gain / 1024) for side in SIDES}
+
+
+def widen(side, points, reach):
+    """New reach of one side's sweep, or None when its codes bracket the target.
+
+    points are (level, code) pairs and reach is [below, above] in LSB. The reach grows at the end
+    whose codes do not yet lie on that side of the target, both ends if neither does.
+    """
+    if not points:
+        raise BenchError(f"the {side} sweep has no points")
+    target = TRIM_TARGETS[side]
+    ordered = sorted(points)
+    below = ordered[0][1] >= target
+    above = ordered[-1][1] < target
+    if not (below or above):
+        return None
+    return [reach[0] + SWEEP_WIDENING * below, reach[1] + SWEEP_WIDENING * above]
 
 
 def compute_trim(corner, words, sweeps, name):
@@ -422,32 +487,57 @@ def compute_trim(corner, words, sweeps, name):
     return {key: figures[key] for key in wanted}
 
 
-def measure_transitions(corner, words, workers, extra=()):
-    """Locate both transitions, sweep across them, and compute the trim; extra jobs share the sweep runs."""
-    located = run_many(corner, [(f"locate_{words[0]}_{words[1]}",
-                                 [corner.level(TRIM_TARGETS[side] - 0.5) for side in ("low", "high")], words)], 1)
-    found = next(iter(located.values()))
-    centres = {side: locate(corner, (side, code)) for side, code in zip(("low", "high"), found)}
-    levels = {side: sweep_levels(corner, centre) for side, centre in centres.items()}
-    flat = [(side, level) for side in ("low", "high") for level in levels[side]]
-    chunks = split(flat)
-    jobs = [(f"sweep_{words[0]}_{words[1]}_{index}", [level for _, level in chunk], words) for index, chunk in enumerate(chunks)]
-    results = run_many(corner, jobs + list(extra), workers)
-    codes_by_side = {"low": [], "high": []}
-    for (name, _, _), chunk in zip(jobs, chunks):
-        for (side, _), code in zip(chunk, results[name]):
-            codes_by_side[side].append(code)
-    sweeps = {side: (levels[side], codes_by_side[side]) for side in ("low", "high")}
-    return compute_trim(corner, words, sweeps, f"trim_{words[0]}_{words[1]}"), results
+def sweep(corner, words, estimates, workers, extra=()):
+    """Sweep across both transitions from their estimates; extra jobs share the first round's runs.
+
+    Returns the sweeps as {side: (levels, codes)}, rising, and the codes of every job by name.
+    """
+    reach = {side: [SWEEP_REACH, SWEEP_REACH] for side in SIDES}
+    points = {side: [] for side in SIDES}
+    fresh = {side: sweep_levels(corner, estimates[side]) for side in SIDES}
+    results = {}
+    for round_index in range(int((SWEEP_REACH_LIMIT - SWEEP_REACH) / SWEEP_WIDENING) + 1):
+        flat = [(side, level) for side in SIDES for level in fresh[side]]
+        chunks = split(flat)
+        prefix = f"sweep_{words[0]}_{words[1]}" + (f"_wider{round_index}" if round_index else "")
+        jobs = [(f"{prefix}_{index}", [level for _, level in chunk], words) for index, chunk in enumerate(chunks)]
+        results.update(run_many(corner, jobs + (list(extra) if round_index == 0 else []), workers))
+        for (name, _, _), chunk in zip(jobs, chunks):
+            for (side, level), code in zip(chunk, results[name]):
+                points[side].append((level, code))
+        fresh = {side: [] for side in SIDES}
+        for side in SIDES:
+            wider = widen(side, points[side], reach[side])
+            if wider is None or max(wider) > SWEEP_REACH_LIMIT:
+                continue
+            reach[side] = wider
+            taken = {round((level - corner.vrefl) / corner.lsb * 4) for level, _ in points[side]}
+            fresh[side] = [level for level in sweep_levels(corner, estimates[side], *wider)
+                           if round((level - corner.vrefl) / corner.lsb * 4) not in taken]
+        if not any(fresh.values()):
+            break
+    sweeps = {}
+    for side in SIDES:
+        ordered = sorted(points[side])
+        sweeps[side] = ([level for level, _ in ordered], [code for _, code in ordered])
+    return sweeps, results
 
 
 def trim(corner, workers):
     nominal = (8, 8)
-    before, _ = measure_transitions(corner, nominal, workers)
+    located = run_many(corner, [(f"locate_{nominal[0]}_{nominal[1]}",
+                                 [corner.level(TRIM_TARGETS[side] - 0.5) for side in SIDES], nominal)], 1)
+    found = next(iter(located.values()))
+    estimates = {side: locate(corner, (side, code)) for side, code in zip(SIDES, found)}
+    sweeps, _ = sweep(corner, nominal, estimates, workers)
+    before = compute_trim(corner, nominal, sweeps, f"trim_{nominal[0]}_{nominal[1]}")
     words = (int(before["offset_word"]), int(before["gain_word"]))
+
+    # Second pass with the words found, beside the DC inputs
     inputs = [corner.level(code) for code in DC_CODES]
     dc_jobs = [(f"dc_{index}", chunk, words) for index, chunk in enumerate(split(inputs))]
-    after, results = measure_transitions(corner, words, workers, extra=dc_jobs)
+    sweeps, results = sweep(corner, words, predict(corner, before, nominal, words), workers, extra=dc_jobs)
+    after = compute_trim(corner, words, sweeps, f"trim_{words[0]}_{words[1]}")
     found = [code for name, _, _ in dc_jobs for code in results[name]]
     return words, before, after, found
 
@@ -552,12 +642,29 @@ def cores():
         return os.cpu_count() or 1
 
 
+# Parallel runs
+# signoff runs several benches at once on the same cores, so a bench takes three quarters of
+# them. KONLAD_MAX_JOBS can only lower that, for a machine shared with other work, so a CI run
+# that leaves it unset still sizes its runs by the cores.
+JOBS_VARIABLE = "KONLAD_MAX_JOBS"
+
+
+def default_jobs(environ=os.environ, available=None):
+    jobs = max(1, (cores() if available is None else available) * 3 // 4)
+    text = environ.get(JOBS_VARIABLE)
+    if text is None:
+        return jobs
+    if not text.strip().isdigit() or int(text) < 1:
+        raise BenchError(f"{JOBS_VARIABLE} {text!r} is not a whole number of at least 1")
+    return min(jobs, int(text))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("command", choices=("trim", "convert", "supply", "overrange", "words"))
     parser.add_argument("log", nargs="?", help="trim bench log, for the words command")
-    # signoff runs several benches at once on the same cores, so a bench takes three quarters of them
-    parser.add_argument("--jobs", type=int, default=max(1, cores() * 3 // 4), help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int,
+                        help=f"ngspice runs at once (default: three quarters of the cores, {JOBS_VARIABLE} at most)")
     parser.add_argument("--words", default=str(WORDS_FILE))
     parser.add_argument("--codes", type=lambda text: [int(code) for code in text.split(",")],
                         help="convert these code centres instead of the eight DC inputs")
@@ -565,6 +672,8 @@ def main(argv=None):
     try:
         if arguments.command == "words":
             return command_words(arguments)
+        if arguments.jobs is None:
+            arguments.jobs = default_jobs()
         corner = Corner(os.environ)
         command = {"trim": command_trim, "convert": command_convert, "supply": command_supply,
                    "overrange": command_overrange}[arguments.command]

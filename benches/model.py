@@ -727,21 +727,8 @@ def command_agreement(corner, arguments, pool):
     adc.print_run_figures()
 
 
-# Parallel runs
-# signoff runs several benches at once on the same cores, so a bench takes three quarters of
-# them. KONLAD_MAX_JOBS can only lower that, for a machine shared with other work, so a CI run
-# that leaves it unset still sizes its runs by the cores.
-JOBS_VARIABLE = "KONLAD_MAX_JOBS"
-
-
-def default_jobs(environ=os.environ, cores=None):
-    jobs = max(1, (adc.cores() if cores is None else cores) * 3 // 4)
-    text = environ.get(JOBS_VARIABLE)
-    if text is None:
-        return jobs
-    if not text.strip().isdigit() or int(text) < 1:
-        raise BenchError(f"{JOBS_VARIABLE} {text!r} is not a whole number of at least 1")
-    return min(jobs, int(text))
+JOBS_VARIABLE = adc.JOBS_VARIABLE
+default_jobs = adc.default_jobs
 
 
 def main(argv=None):

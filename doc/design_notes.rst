@@ -578,3 +578,190 @@ each converted the same input three times, at 511.1 to 511.9 LSB above VREFL in 
 times: 511 up to 511.6 LSB and 512 from 511.7 LSB. So the first conversion's transition into
 512 lies in the same 0.1 LSB interval as that of the second and third, and no run needed a
 second solver set.
+
+Time steps, read-out and trim sweeps
+------------------------------------
+
+The agreement bench's seven decks a corner and the history bench took make test past its 150 CPU
+minutes, so the whole-converter runs were measured again before anything was cut. The deck with
+codes 3 and 130 at tt was run through ngspice's shared library, and the process CPU was read at
+every accepted time point (00327be, 2026-12-26). The run took 74.5 s of CPU. Parsing and the
+power-up before the first falling clock edge took 4.4 s of it, and each of the 26 cycles took
+2.3 to 3.4 s.
+
+.. list-table:: CPU of one two-conversion run at tt
+   :header-rows: 1
+
+   * - Part of each cycle
+     - Accepted points a cycle
+     - Share of the run's CPU
+   * - First 10 ns after the falling clock edge
+     - 86
+     - 41 %
+   * - First 10 ns after the rising clock edge
+     - 57
+     - 30 %
+   * - Rest of the cycle
+     - 90
+     - 23 %
+   * - Before the first falling edge (once a run)
+     -
+     - 6 %
+
+Device evaluation took 82 % of the analysis, the LU factorization 10 % and the solve 3 %, at 3.2
+Newton iterations a time point, and 16 % of the time points were rejected. In its first 2 ns a
+falling edge takes about 75 points: 8 along the clock's own 100 ps edge, 27 while the latch
+resets, 10 along the logic's output edges 1 ns later and 30 while the string's switches follow
+them. A rising edge takes about 50, most of them in the latch's decision. The breakpoint rule
+sets only the first few steps after an edge, and the truncation error at reltol 1e-4 holds the
+rest to 5 to 25 ps, so the bursts were left alone. KLU took the same time points and moved no
+decision by more than 0.01 uV, but it saved only about 4 s of factorization and solve on a 62.5
+s run (6 %), so it stays last.
+
+More than 50 ns from an edge, 1724 of 1954 steps sat at the 20 ns ceiling of .tran. The same
+deck was run with other ceilings, and the comparator's input (TOPN minus TOPP) and VDAC were
+compared with the 20 ns run at every rising clock edge.
+
+.. list-table:: Step ceiling of the whole-converter decks, deck with codes 3 and 130 at tt
+   :header-rows: 1
+
+   * - Ceiling
+     - Accepted points
+     - Largest change of the comparator's input
+     - Largest change of VDAC
+   * - 10 ns
+     - 8145
+     - 0.26 uV
+     - 0.03 uV
+   * - 20 ns
+     - 6305
+     -
+     -
+   * - 50 ns
+     - 5299
+     - 0.28 uV
+     - 0.03 uV
+   * - 100 ns
+     - 5033
+     - 2.1 uV
+     - 1.7 uV
+   * - 200 ns
+     - 4941
+     - 7.8 uV
+     - 2.3 uV
+
+From 100 ns up, every decision of a conversion moved by about the same 2 uV, which the longer
+steps leave on the top plates between the opening of AZ and the first trial. A 50 ns ceiling
+moves the decisions no more than going down to 10 ns does, and the decks now use it. The earlier
+try in which a 50 ns ceiling stopped the deck with codes 768 and 1020 (KLU with the kick kept,
+above) came before the clock edges sat on breakpoints, and no run stopped with it here.
+
+Every run used to go on for three quarters of a cycle after the DOUT of its last conversion had
+settled, through one more latch decision, which cost about 1.7 s of CPU at tt. The codes are now
+read 20 ns into cycle 13, and a run stops 20 ns after its last read. The supply bench's deck
+runs to the end of its averaging window, which the old stop had cut 0.39 us short. The 4.4 s
+before the first falling edge compare with about 34 s for each conversion, so two conversions a
+run lose 6 % to the start-up and four would lose 3 %. Merging runs would also change which input
+each conversion follows, so the runs keep two conversions (three in the agreement bench).
+
+The trim bench swept nine quarter-LSB points, 1 LSB either side of each located transition, and
+then ran the locate run and the sweep again with the words found, 48 conversions in 24 runs. The
+code found at the ideal transition places the transition within half an LSB, so the first sweep
+now takes the five grid points within half an LSB of that estimate. The second pass runs no
+locate. Its estimate is the first sweep's transition moved by half an LSB a word step, which is
+within about a quarter of an LSB, and it takes the four grid points within half an LSB of it. A
+side whose codes do not bracket its target is widened by half an LSB and run again. The trim
+computation sums the share of codes at or above the target, so points beyond a bracketing sweep
+would not change its transition. At tt the bench now takes 28 conversions in 14 runs, and no
+side needed widening.
+
+Each bench was then run at each corner on 00327be and with these changes (signoff sim,
+2026-12-26, one ngspice run at a time in each bench and three benches at once on the shared
+machine). Every code came out the same: the trim words 9 and 9, the offset and gain of 0.3573
+and 0.2857 LSB before trim and -0.1073 and -0.2857 LSB after, the eight DC inputs in the trim,
+convert and agreement benches, the agreement's pairs, and the over-range codes. No run needed a
+retry. The only figure that moved is idd_ua, from 48.98 to 48.97 uA, with the full window.
+
+.. list-table:: ngspice CPU of the whole-converter benches, signoff sim on 00327be and with the changes
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Conversions
+     - CPU before
+     - CPU after
+     - Change of the time points, accepted and rejected
+   * - trim
+     - tt
+     - 48, now 28
+     - 1818.8 s
+     - 911.9 s
+     - -50.4 %
+   * - agreement
+     - tt
+     - 20
+     - 721.9 s
+     - 637.5 s
+     - -14.6 %
+   * - agreement
+     - ss_cold
+     - 20
+     - 805.0 s
+     - 703.0 s
+     - -13.8 %
+   * - agreement
+     - ff_hot
+     - 20
+     - 720.5 s
+     - 637.7 s
+     - -14.6 %
+   * - convert
+     - tt
+     - 8
+     - 290.2 s
+     - 268.5 s
+     - -14.9 %
+   * - convert
+     - ss_cold
+     - 8
+     - 321.4 s
+     - 291.5 s
+     - -14.1 %
+   * - convert
+     - ff_hot
+     - 8
+     - 325.5 s
+     - 268.5 s
+     - -14.9 %
+   * - overrange
+     - tt
+     - 4
+     - 149.4 s
+     - 134.8 s
+     - -15.2 %
+   * - overrange
+     - ss_cold
+     - 4
+     - 156.3 s
+     - 141.1 s
+     - -14.4 %
+   * - overrange
+     - ff_hot
+     - 4
+     - 133.8 s
+     - 131.1 s
+     - -15.4 %
+   * - supply
+     - tt
+     - 3
+     - 102.9 s
+     - 108.0 s
+     - -12.6 %
+
+In all, the whole-converter runs took 70.6 CPU minutes against 92.4, 24 % less. The same deck
+took up to 10 % more or less CPU from one run to the next on the shared machine, so the time
+points are the steadier measure. On the trim, convert, over-range and supply decks, which are
+the same in all three, the 8-core run on a914a75 spent 15 % more CPU than these runs and the CI
+run on 66e66f1 about 25 % more, so the cut is worth about 25 to 30 minutes of make test. That is
+not enough to bring make test with the larger agreement bench back under its 150 minutes, and
+make test has not been run with these changes (pending list).

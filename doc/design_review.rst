@@ -76,8 +76,9 @@ a914a75 (2026-12-25) unless the row names another.
      - Binary trees and a full-window trim search need 185 to 300 CPU minutes in CI.
      - CI time
      - One-hot trees (the whole converter has 580 MOSFETs). The trim bench locates each
-       transition with one conversion and steps only 1 LSB either side. The extracted string
-       is reduced for simulation (design notes).
+       transition with one conversion, sweeps half an LSB either side and widens only where the
+       codes do not bracket it, and it places the second pass from the first. The extracted
+       string is reduced for simulation (design notes).
      - The CI run on 9c8e70b, with the model, agreement, logic and flow benches, took 27.2
        minutes of wall time and 192 minutes of CPU on 8 cores. The comparator bench's step
        was then capped at 20 ns, and every whole-converter run holds at most two conversions

@@ -148,13 +148,120 @@ class Trim(unittest.TestCase):
         self.assertAlmostEqual(adc.locate(here, ("low", 61)), here.level(63.5) + 2.5 * lsb, places=12)
         self.assertAlmostEqual(adc.locate(here, ("high", 962)), here.level(959.5) - 2.5 * lsb, places=12)
 
-    def test_sweep_spans_one_lsb_each_side(self):
+    def test_sweep_on_the_grid_takes_half_an_lsb_each_side(self):
         here = corner()
-        levels = adc.sweep_levels(here, 0.25)
-        self.assertEqual(len(levels), 9)
-        self.assertAlmostEqual(levels[0], 0.25 - here.lsb, places=12)
-        self.assertAlmostEqual(levels[-1], 0.25 + here.lsb, places=12)
+        estimate = here.level(63)
+        levels = adc.sweep_levels(here, estimate)
+        self.assertEqual(len(levels), 5)
+        self.assertAlmostEqual(levels[0], estimate - here.lsb / 2, places=12)
+        self.assertAlmostEqual(levels[-1], estimate + here.lsb / 2, places=12)
         self.assertAlmostEqual(levels[1] - levels[0], here.lsb / 4, places=12)
+
+    def test_sweep_between_grid_points_takes_two_each_side(self):
+        here = corner()
+        estimate = here.level(959) + 0.1 * here.lsb
+        levels = adc.sweep_levels(here, estimate)
+        self.assertEqual([level < estimate for level in levels], [True, True, False, False])
+        for level in levels:
+            quarters = (level - here.vrefl) / here.lsb * 4
+            self.assertAlmostEqual(quarters, round(quarters), places=6)
+
+    def test_sweep_reach_below_and_above(self):
+        here = corner()
+        estimate = here.level(63)
+        levels = adc.sweep_levels(here, estimate, 1.0, 0.5)
+        self.assertEqual(len(levels), 7)
+        self.assertAlmostEqual(levels[0], estimate - here.lsb, places=12)
+        self.assertAlmostEqual(levels[-1], estimate + here.lsb / 2, places=12)
+
+    def test_prediction_moves_half_an_lsb_a_word_step(self):
+        here = corner()
+        figures = {"offset_lsb": 0.36, "gain_lsb": 0.29}
+        same = adc.predict(here, figures, (8, 8), (8, 8))
+        self.assertAlmostEqual(same["low"], here.level(63.5 + 0.36 + 63.5 * 0.29 / 1024), places=12)
+        self.assertAlmostEqual(same["high"], here.level(959.5 + 0.36 + 959.5 * 0.29 / 1024), places=12)
+        offset = adc.predict(here, figures, (8, 8), (9, 8))
+        for side in ("low", "high"):
+            self.assertAlmostEqual((offset[side] - same[side]) / here.lsb, -0.5, places=9)
+        gain = adc.predict(here, figures, (8, 8), (8, 10))
+        self.assertAlmostEqual((gain["high"] - same["high"]) / here.lsb, -959.5 / 1024, places=9)
+        self.assertAlmostEqual((gain["low"] - same["low"]) / here.lsb, -63.5 / 1024, places=9)
+        lower = adc.predict(here, figures, (8, 8), (6, 8))
+        self.assertAlmostEqual((lower["low"] - same["low"]) / here.lsb, 1.0, places=9)
+
+    def test_prediction_from_garbled_figures_fails(self):
+        for figures in ({"offset_lsb": 0.36}, {"offset_lsb": float("nan"), "gain_lsb": 0.1}, None):
+            with self.assertRaises(adc.BenchError, msg=str(figures)):
+                adc.predict(corner(), figures, (8, 8), (9, 9))
+
+    def test_widen_at_the_end_that_misses(self):
+        reach = [0.5, 0.5]
+        self.assertIsNone(adc.widen("low", [(0.3, 64), (0.1, 63), (0.2, 63)], reach))
+        self.assertEqual(adc.widen("low", [(0.2, 64), (0.1, 64), (0.3, 65)], reach), [1.0, 0.5])
+        self.assertEqual(adc.widen("low", [(0.3, 63), (0.1, 62), (0.2, 63)], reach), [0.5, 1.0])
+        self.assertEqual(adc.widen("high", [(0.3, 961), (0.1, 960)], [1.0, 0.5]), [1.5, 0.5])
+        self.assertEqual(adc.widen("high", [(0.1, 959), (0.3, 958)], [0.5, 1.5]), [0.5, 2.0])
+        with self.assertRaises(adc.BenchError):
+            adc.widen("low", [], reach)
+
+    def sweep_with(self, transitions, estimates, extra=()):
+        """adc.sweep against an ideal converter whose transitions into 64 and 960 lie where given."""
+        from unittest import mock
+        here = corner()
+        calls = []
+
+        def code(level):
+            side = "low" if level < 0.6 else "high"
+            target = adc.TRIM_TARGETS[side]
+            return target - 1 + int(level >= transitions[side])
+
+        def fake(corner, jobs, workers):
+            calls.append([name for name, _, _ in jobs])
+            return {name: [code(level) for level in levels] for name, levels, _ in jobs}
+
+        with mock.patch.object(adc, "run_many", fake):
+            sweeps, results = adc.sweep(here, (8, 8), estimates, 3, extra)
+        return here, sweeps, results, calls
+
+    def test_sweep_brackets_in_one_round(self):
+        here = corner()
+        transitions = {"low": here.level(63.4), "high": here.level(959.6)}
+        estimates = {"low": here.level(63.6), "high": here.level(959.6)}
+        extra = [("dc_0", [here.level(3)], (8, 8))]
+        _, sweeps, results, calls = self.sweep_with(transitions, estimates, extra)
+        self.assertEqual(len(calls), 1)
+        self.assertIn("dc_0", calls[0])
+        self.assertEqual(results["dc_0"], [63])
+        self.assertEqual([len(levels) for levels, _ in sweeps.values()], [4, 4])
+        self.assertEqual(sweeps["low"][1], [63, 64, 64, 64])
+        self.assertEqual(sweeps["high"][1], [959, 959, 960, 960])
+
+    def test_sweep_widens_where_the_transition_lies_beyond(self):
+        here = corner()
+        transitions = {"low": here.level(63.5) - 0.9 * here.lsb, "high": here.level(959.5) + 0.6 * here.lsb}
+        estimates = {"low": here.level(63.5), "high": here.level(959.5)}
+        extra = [("dc_0", [here.level(3)], (8, 8))]
+        _, sweeps, _, calls = self.sweep_with(transitions, estimates, extra)
+        self.assertEqual(len(calls), 2)
+        self.assertNotIn("dc_0", calls[1])
+        low_levels, low_codes = sweeps["low"]
+        high_levels, high_codes = sweeps["high"]
+        self.assertEqual((low_codes[0], low_codes[-1]), (63, 64))
+        self.assertEqual((high_codes[0], high_codes[-1]), (959, 960))
+        self.assertLess(low_levels[0], transitions["low"])
+        self.assertGreater(high_levels[-1], transitions["high"])
+        for levels in (low_levels, high_levels):
+            self.assertEqual(levels, sorted(set(levels)))
+
+    def test_sweep_gives_up_at_its_reach_limit(self):
+        here = corner()
+        transitions = {"low": here.level(63.5) + 3 * here.lsb, "high": here.level(959.5)}
+        estimates = {"low": here.level(63.5), "high": here.level(959.5) + 0.1 * here.lsb}
+        _, sweeps, _, calls = self.sweep_with(transitions, estimates)
+        self.assertEqual(len(calls), 4)
+        levels, found = sweeps["low"]
+        self.assertEqual(set(found), {63})
+        self.assertAlmostEqual(levels[-1], here.level(63.5) + adc.SWEEP_REACH_LIMIT * here.lsb, places=12)
 
     def test_words_file(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -192,8 +299,27 @@ class Deck(unittest.TestCase):
             self.assertAlmostEqual(times[1], adc.stconv_time(), delta=1e-12)
             self.assertLess(times[2], adc.start_time())
 
-    def test_read_instant_is_mid_cycle_thirteen(self):
-        self.assertAlmostEqual(adc.read_time(1) - adc.start_time(), (13 + 12.5) * adc.PERIOD, delta=1e-12)
+    def test_read_instant_early_in_cycle_thirteen(self):
+        self.assertAlmostEqual(adc.read_time(1) - adc.start_time(), (13 + 12) * adc.PERIOD + 20e-9, delta=1e-15)
+        settled = adc.logic_delay() + adc.clock_edge()
+        self.assertGreater(adc.read_time(0) - adc.start_time() - 12 * adc.PERIOD, 10 * settled)
+        self.assertLess(adc.read_time(0) - adc.start_time() - 12 * adc.PERIOD, adc.PERIOD / 10)
+
+    def tran(self, text):
+        line = next(line for line in text.splitlines() if line.startswith(".tran"))
+        fields = line.split()
+        return float(fields[2]), float(fields[4])
+
+    def test_run_stops_after_its_last_read(self):
+        stop, step = self.tran(adc.deck(corner(), [0.3, 0.5], (8, 8)))
+        self.assertAlmostEqual(stop, adc.read_time(1) + 20e-9, delta=1e-15)
+        self.assertAlmostEqual(step, 50e-9, delta=1e-15)
+
+    def test_supply_window_is_simulated_to_its_end(self):
+        window = (adc.start_time() + adc.CYCLES * adc.PERIOD, adc.start_time() + 3 * adc.CYCLES * adc.PERIOD)
+        stop, _ = self.tran(adc.deck(corner(), [0.3, 0.5, 0.7], (8, 8), window))
+        self.assertAlmostEqual(stop, window[1], delta=1e-15)
+        self.assertGreater(stop, adc.read_time(2))
 
     def test_corner_needs_signoff(self):
         with self.assertRaises(adc.BenchError):

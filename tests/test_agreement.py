@@ -192,19 +192,19 @@ class Shifts(unittest.TestCase):
 
 class Jobs(unittest.TestCase):
     def test_three_quarters_of_the_cores(self):
-        self.assertEqual(model.default_jobs({}, cores=8), 6)
-        self.assertEqual(model.default_jobs({}, cores=2), 1)
-        self.assertEqual(model.default_jobs({}, cores=1), 1)
+        self.assertEqual(model.default_jobs({}, available=8), 6)
+        self.assertEqual(model.default_jobs({}, available=2), 1)
+        self.assertEqual(model.default_jobs({}, available=1), 1)
 
     def test_variable_only_lowers(self):
-        self.assertEqual(model.default_jobs({model.JOBS_VARIABLE: "3"}, cores=8), 3)
-        self.assertEqual(model.default_jobs({model.JOBS_VARIABLE: "12"}, cores=8), 6)
-        self.assertEqual(model.default_jobs({model.JOBS_VARIABLE: "3"}, cores=2), 1)
+        self.assertEqual(model.default_jobs({model.JOBS_VARIABLE: "3"}, available=8), 3)
+        self.assertEqual(model.default_jobs({model.JOBS_VARIABLE: "12"}, available=8), 6)
+        self.assertEqual(model.default_jobs({model.JOBS_VARIABLE: "3"}, available=2), 1)
 
     def test_garbled_variable_fails(self):
         for text in ("", "0", "-2", "three", "2.5"):
-            with self.assertRaises(model.BenchError, msg=text):
-                model.default_jobs({model.JOBS_VARIABLE: text}, cores=8)
+            with self.assertRaises(model.adc.BenchError, msg=text):
+                model.default_jobs({model.JOBS_VARIABLE: text}, available=8)
 
 
 if __name__ == "__main__":

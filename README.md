@@ -122,6 +122,15 @@ no solver retry, and one two-conversion run at tt took 81.1 s of CPU on average 
 bench. The benches size their parallel runs by the cores they may use (three quarters of
 them, at least one), so on two cores each whole-converter bench runs one deck at a time.
 
+Since then the agreement bench converts 20 inputs a corner in seven decks, and the history bench
+was added. On 00327be the whole-converter benches took 92.4 CPU minutes, run one bench and
+corner at a time by `signoff sim` on a shared machine (2026-12-26). A 50 ns step ceiling, a stop
+right after each run's last code and narrower trim sweeps brought that to 70.6 minutes with the
+same codes and trim figures (design notes, Time steps, read-out and trim sweeps). That is worth
+about 25 to 30 minutes of `make test`, which is not yet enough for its 150 (signoff/pending).
+`make test` has not been run with these changes. `KONLAD_MAX_JOBS` lowers the parallel runs of
+every whole-converter and model bench on a shared machine.
+
 ## Set-up
 
 The machine must provide ngspice 45 with the d_cosim Icarus bridge, Icarus Verilog with
