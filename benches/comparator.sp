@@ -84,7 +84,24 @@ rdac dac_drive vdac {mid_tap ? r_mid : r_coarse}
 cdac vdac 0 {mid_tap ? c_mid : c_coarse}
 
 * control lines as the logic drives them, each through a bridge-like 1 kOhm
-vclk_source clk_drive 0 pulse(0 {vdd} {half} {edge} {edge} {half - edge} {period})
+* Every clock edge is a pwl corner, so it starts and ends on a breakpoint and the first step
+* after it is short. With a pulse source some mismatch samples at ss_cold stopped on their time
+* step at a latch clock edge during auto-zero.
+vclk_source clk_drive 0 pwl(0 0
++ {half} 0 {half + edge} {vdd} {1*period} {vdd} {1*period + edge} 0
++ {1*period + half} 0 {1*period + half + edge} {vdd} {2*period} {vdd} {2*period + edge} 0
++ {2*period + half} 0 {2*period + half + edge} {vdd} {3*period} {vdd} {3*period + edge} 0
++ {3*period + half} 0 {3*period + half + edge} {vdd} {4*period} {vdd} {4*period + edge} 0
++ {4*period + half} 0 {4*period + half + edge} {vdd} {5*period} {vdd} {5*period + edge} 0
++ {5*period + half} 0 {5*period + half + edge} {vdd} {6*period} {vdd} {6*period + edge} 0
++ {6*period + half} 0 {6*period + half + edge} {vdd} {7*period} {vdd} {7*period + edge} 0
++ {7*period + half} 0 {7*period + half + edge} {vdd} {8*period} {vdd} {8*period + edge} 0
++ {8*period + half} 0 {8*period + half + edge} {vdd} {9*period} {vdd} {9*period + edge} 0
++ {9*period + half} 0 {9*period + half + edge} {vdd} {10*period} {vdd} {10*period + edge} 0
++ {10*period + half} 0 {10*period + half + edge} {vdd} {11*period} {vdd} {11*period + edge} 0
++ {11*period + half} 0 {11*period + half + edge} {vdd} {12*period} {vdd} {12*period + edge} 0
++ {12*period + half} 0 {12*period + half + edge} {vdd} {13*period} {vdd} {13*period + edge} 0
++ {13*period + half} 0 {13*period + half + edge} {vdd} {14*period} {vdd} {14*period + edge} 0)
 rclk clk_drive clk 1k
 vaz_source az_drive 0 pwl(0 {vdd} {t_az} {vdd} {t_az + edge} 0)
 raz az_drive az 1k
@@ -120,9 +137,8 @@ let t_low = latch[10]
 let t_after = latch[13]
 let t_step = 9*period + 10n
 
-* The COMP bridge makes ngspice cut trtol to 1 for the whole circuit, and that is kept: with
-* xtrtol=7 some mismatch samples at ss_cold stopped on their time step at a latch clock edge
-* during auto-zero, where the latch resolves a near-zero input.
+* The COMP bridge makes ngspice cut trtol to 1 for the whole circuit; 7 is its default.
+set xtrtol=7
 
 * coarse-node source and 0.4 V steps, then the mid-tap source and 16 LSB steps
 * A 20 ns step ceiling costs a quarter less CPU than the 5 ns that tran's step would set, and
