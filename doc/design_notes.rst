@@ -518,7 +518,10 @@ deciding trial; with 1e-5 it was 0.2 uV, so the bench runs at 1e-5. In the compa
 with the new pair, a few mismatch samples at ss_cold stopped on their time step at the latch's
 clock edge during auto-zero under XSPICE trtol 7. With ngspice's own trtol of 1 for XSPICE, or a
 5 ns step ceiling, they ran through, each at about half more CPU (18.4 s against 11.9 s for one
-sample), and trtol 1 was taken.
+sample). The bench's clock was a pulse source. As a pwl with every edge on a breakpoint, which
+is how the whole-converter decks were mended, all three stopped samples ran through under trtol 7
+in 14.4 to 15.2 s, and the bench now clocks that way. It then made no wrong decision in 20
+samples at every corner and no run stopped.
 
 Cutting the rest needs a lower gate current per unit of gm in the second preamp, or a longer
 auto-zero phase so that larger storage plates can settle. Neither was tried.
