@@ -154,6 +154,20 @@ def control_lines(count, delay, edge=100e-12):
     return {name: " ".join(points) for name, points in (("az", az), ("sample", sample), ("conv", conv))}
 
 
+def clock_points(stop, edge=100e-12):
+    """pwl points of the latch clock up to stop, rising at every half period and falling at every period.
+
+    Every edge is a pair of pwl corners, so that it starts and ends on a breakpoint and the first
+    time step after it is short.
+    """
+    points, index = ["0 0"], 0
+    while index * PERIOD + PERIOD / 2 < stop:
+        rise, fall = index * PERIOD + PERIOD / 2, (index + 1) * PERIOD
+        points += [f"{rise:.12g} 0", f"{rise + edge:.12g} {{vdd}}", f"{fall:.12g} {{vdd}}", f"{fall + edge:.12g} 0"]
+        index += 1
+    return " ".join(points)
+
+
 def zeroing(ratio, top_gain):
     """Control lines that move VDAC onto the comparator's own zero during the gain conversion.
 
@@ -229,7 +243,7 @@ def deck(corner, code, ratio, delay, c_in=3e-12):
         f"vdac_source dac_ideal 0 pwl({dac_points(corner, code, conversions, ratio)})",
         "vshift_source dac_drive dac_ideal 0",
         DAC_SOURCE,
-        f"vclk_source clk_drive 0 pulse(0 {{vdd}} {PERIOD / 2:.12g} 100p 100p {PERIOD / 2 - 100e-12:.12g} {PERIOD:.12g})",
+        f"vclk_source clk_drive 0 pwl({clock_points(stop)})",
         "rclk clk_drive clk 1k",
         *[f"v{name}_source {name}_drive 0 pwl({points})\nr{name} {name}_drive {name} 1k" for name, points in lines.items()],
         "xcomparator vdd 0 vin vdac vrefl va vb vcm ibias sample conv az clk comp konlad_comparator",
@@ -306,7 +320,7 @@ def spread(errors):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=max(1, adc.cores() * 3 // 4), help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: a quarter of the cores)")
     parser.add_argument("--codes", type=lambda text: [int(code) for code in text.split(",")], default=list(TRANSITIONS))
     arguments = parser.parse_args(argv)
     try:
@@ -315,7 +329,8 @@ def main(argv=None):
         _, plates = model.run_block(corner, "plates")
         c_in, c_gain = model.plate_sizes(corner.netlist, model.cmim_density(plates))
         delay = adc.logic_delay()
-        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        jobs = adc.default_jobs() if arguments.jobs is None else arguments.jobs
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
             runs = {code: pool.submit(run_deck, corner, code, c_gain / c_in, delay, c_in) for code in arguments.codes}
             results = {code: run.result() for code, run in runs.items()}
         errors = []

@@ -220,6 +220,20 @@ class Memory(unittest.TestCase):
 
 
 class Stimulus(unittest.TestCase):
+    def test_clock_edges_on_pwl_corners(self):
+        period = history.PERIOD
+        points = history.clock_points(2.2 * period).split()
+        pairs = [(float(points[index]), points[index + 1]) for index in range(0, len(points), 2)]
+        # low at 0, then rise at 0.5 and 1.5 periods and fall at 1 and 2 periods
+        self.assertEqual(len(pairs), 1 + 2 * 4)
+        self.assertEqual(pairs[0], (0.0, "0"))
+        self.assertAlmostEqual(pairs[1][0], 0.5 * period, delta=1e-15)
+        self.assertEqual([level for _, level in pairs[1:5]], ["0", "{vdd}", "{vdd}", "0"])
+        self.assertAlmostEqual(pairs[3][0], period, delta=1e-15)
+        self.assertAlmostEqual(pairs[5][0], 1.5 * period, delta=1e-15)
+        self.assertAlmostEqual(pairs[2][0] - pairs[1][0], 100e-12, delta=1e-18)
+        self.assertEqual([moment for moment, _ in pairs], sorted(moment for moment, _ in pairs))
+
     def test_trip_level(self):
         # VIN at 511.5 LSB above VREFL, with Cg/Cin of 0.25 and VB - VA of half an LSB
         here = corner()

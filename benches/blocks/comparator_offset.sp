@@ -60,7 +60,41 @@ rdac dac_drive vdac {r_coarse}
 cdac vdac 0 {c_coarse}
 
 * control lines, each through a bridge-like 1 kOhm
-vclk_source clk_drive 0 pulse(0 {vdd} {half} {edge} {edge} {half - edge} {period})
+* Every clock edge is a pwl corner, so it starts and ends on a breakpoint and the first step
+* after it is short. With a pulse source one mismatch sample at ff_hot stopped on its time
+* step at a latch clock edge.
+vclk_source clk_drive 0 pwl(0 0
++ {half} 0 {half + edge} {vdd} {1*period} {vdd} {1*period + edge} 0
++ {1*period + half} 0 {1*period + half + edge} {vdd} {2*period} {vdd} {2*period + edge} 0
++ {2*period + half} 0 {2*period + half + edge} {vdd} {3*period} {vdd} {3*period + edge} 0
++ {3*period + half} 0 {3*period + half + edge} {vdd} {4*period} {vdd} {4*period + edge} 0
++ {4*period + half} 0 {4*period + half + edge} {vdd} {5*period} {vdd} {5*period + edge} 0
++ {5*period + half} 0 {5*period + half + edge} {vdd} {6*period} {vdd} {6*period + edge} 0
++ {6*period + half} 0 {6*period + half + edge} {vdd} {7*period} {vdd} {7*period + edge} 0
++ {7*period + half} 0 {7*period + half + edge} {vdd} {8*period} {vdd} {8*period + edge} 0
++ {8*period + half} 0 {8*period + half + edge} {vdd} {9*period} {vdd} {9*period + edge} 0
++ {9*period + half} 0 {9*period + half + edge} {vdd} {10*period} {vdd} {10*period + edge} 0
++ {10*period + half} 0 {10*period + half + edge} {vdd} {11*period} {vdd} {11*period + edge} 0
++ {11*period + half} 0 {11*period + half + edge} {vdd} {12*period} {vdd} {12*period + edge} 0
++ {12*period + half} 0 {12*period + half + edge} {vdd} {13*period} {vdd} {13*period + edge} 0
++ {13*period + half} 0 {13*period + half + edge} {vdd} {14*period} {vdd} {14*period + edge} 0
++ {14*period + half} 0 {14*period + half + edge} {vdd} {15*period} {vdd} {15*period + edge} 0
++ {15*period + half} 0 {15*period + half + edge} {vdd} {16*period} {vdd} {16*period + edge} 0
++ {16*period + half} 0 {16*period + half + edge} {vdd} {17*period} {vdd} {17*period + edge} 0
++ {17*period + half} 0 {17*period + half + edge} {vdd} {18*period} {vdd} {18*period + edge} 0
++ {18*period + half} 0 {18*period + half + edge} {vdd} {19*period} {vdd} {19*period + edge} 0
++ {19*period + half} 0 {19*period + half + edge} {vdd} {20*period} {vdd} {20*period + edge} 0
++ {20*period + half} 0 {20*period + half + edge} {vdd} {21*period} {vdd} {21*period + edge} 0
++ {21*period + half} 0 {21*period + half + edge} {vdd} {22*period} {vdd} {22*period + edge} 0
++ {22*period + half} 0 {22*period + half + edge} {vdd} {23*period} {vdd} {23*period + edge} 0
++ {23*period + half} 0 {23*period + half + edge} {vdd} {24*period} {vdd} {24*period + edge} 0
++ {24*period + half} 0 {24*period + half + edge} {vdd} {25*period} {vdd} {25*period + edge} 0
++ {25*period + half} 0 {25*period + half + edge} {vdd} {26*period} {vdd} {26*period + edge} 0
++ {26*period + half} 0 {26*period + half + edge} {vdd} {27*period} {vdd} {27*period + edge} 0
++ {27*period + half} 0 {27*period + half + edge} {vdd} {28*period} {vdd} {28*period + edge} 0
++ {28*period + half} 0 {28*period + half + edge} {vdd} {29*period} {vdd} {29*period + edge} 0
++ {29*period + half} 0 {29*period + half + edge} {vdd} {30*period} {vdd} {30*period + edge} 0
++ {30*period + half} 0 {30*period + half + edge} {vdd} {31*period} {vdd} {31*period + edge} 0)
 rclk clk_drive clk 1k
 vaz_source az_drive 0 pwl(0 {vdd} {t_az} {vdd} {t_az + edge} 0)
 raz az_drive az 1k
