@@ -643,16 +643,17 @@ def cores():
 
 
 # Parallel runs
-# signoff runs as many bench runs at once as there are cores, so a bench takes a quarter of
+# signoff runs as many bench runs at once as there are cores, so a bench takes an eighth of
 # them. With three quarters, a CI run on 8 cores kept about 17 processes runnable, and the
-# agreement bench at tt took 874 s of ngspice CPU there against 638 s with one run a bench. KONLAD_MAX_JOBS can
+# agreement bench at tt took 874 s of ngspice CPU there against 638 s with one run a bench;
+# with a quarter it took 775 s. KONLAD_MAX_JOBS can
 # only lower the count, for a machine shared with other work, so a CI run that leaves it unset
 # still sizes its runs by the cores.
 JOBS_VARIABLE = "KONLAD_MAX_JOBS"
 
 
 def default_jobs(environ=os.environ, available=None):
-    jobs = max(1, (cores() if available is None else available) // 4)
+    jobs = max(1, (cores() if available is None else available) // 8)
     text = environ.get(JOBS_VARIABLE)
     if text is None:
         return jobs
@@ -666,7 +667,7 @@ def main(argv=None):
     parser.add_argument("command", choices=("trim", "convert", "supply", "overrange", "words"))
     parser.add_argument("log", nargs="?", help="trim bench log, for the words command")
     parser.add_argument("--jobs", type=int,
-                        help=f"ngspice runs at once (default: a quarter of the cores, {JOBS_VARIABLE} at most)")
+                        help=f"ngspice runs at once (default: an eighth of the cores, {JOBS_VARIABLE} at most)")
     parser.add_argument("--words", default=str(WORDS_FILE))
     parser.add_argument("--codes", type=lambda text: [int(code) for code in text.split(",")],
                         help="convert these code centres instead of the eight DC inputs")

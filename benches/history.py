@@ -320,7 +320,7 @@ def spread(errors):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: a quarter of the cores)")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: an eighth of the cores)")
     parser.add_argument("--codes", type=lambda text: [int(code) for code in text.split(",")], default=list(TRANSITIONS))
     arguments = parser.parse_args(argv)
     try:

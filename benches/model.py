@@ -735,7 +735,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("command", choices=("linearity", "agreement", "spectrum"))
     parser.add_argument("--jobs", type=int,
-                        help=f"runs at once (default: a quarter of the cores, {JOBS_VARIABLE} at most)")
+                        help=f"runs at once (default: an eighth of the cores, {JOBS_VARIABLE} at most)")
     parser.add_argument("--words", default=str(adc.WORDS_FILE))
     arguments = parser.parse_args(argv)
     begin = time.monotonic()

@@ -166,7 +166,8 @@ DNL and INL come from the real-number model, fed by block runs of the same corne
 mismatch sample: the 1024 DC levels of the extracted string at the production trim words,
 with the wire and via resistance of every string-current path added from the drawn
 geometry, the comparator's offset after auto-zero (latch included), and the DAC time
-constant with the real comparator as load. The model runs the real SAR logic over a ramp of
+constant with the real comparator as load, and the comparator's memory of the trials
+before each one, which the offset block measures. The model runs the real SAR logic over a ramp of
 20 steps an LSB, so one code width is resolved to 0.05 LSB, and the transitions come from
 code density. INL is taken against the line through the first and last transitions, with the
 production trim words.
@@ -340,10 +341,10 @@ Area and layout
 The string is drawn: 315.6 x 465.0 um (0.147 mm2), with its switches, fine string, ladders,
 dummies and local inverters. It passes the kit's DRC with no error and LVS matches its
 schematic (581 devices). The comparator, the bias and the place for the logic are not drawn.
-An estimate of the whole macro is about 0.21 mm2: the string, the routed logic's
-0.025 mm2, and about 0.015 mm2 for the comparator and bias, whose MIM capacitors alone take
-3140 um2 (Cin and Cr of 31.6 x 31.6 um, the preamps' storage and CMFB capacitors), with
-the rest allowed for wiring between the blocks.
+An estimate of the whole macro is about 0.22 mm2: the string, the routed logic's
+0.025 mm2, and about 0.021 mm2 for the comparator and bias, whose MIM capacitors alone take
+9080 um2 (Cin and Cr of 44.7 x 44.7 um, the preamps' storage capacitors of 28 x 28 um and
+their CMFB capacitors), with the rest allowed for wiring between the blocks.
 
 .. figure:: plots/konlad_string_layout.png
 

@@ -191,15 +191,16 @@ class Shifts(unittest.TestCase):
 
 
 class Jobs(unittest.TestCase):
-    def test_a_quarter_of_the_cores(self):
-        self.assertEqual(model.default_jobs({}, available=16), 4)
-        self.assertEqual(model.default_jobs({}, available=8), 2)
+    def test_an_eighth_of_the_cores(self):
+        self.assertEqual(model.default_jobs({}, available=32), 4)
+        self.assertEqual(model.default_jobs({}, available=16), 2)
+        self.assertEqual(model.default_jobs({}, available=8), 1)
         self.assertEqual(model.default_jobs({}, available=2), 1)
         self.assertEqual(model.default_jobs({}, available=1), 1)
 
     def test_variable_only_lowers(self):
-        self.assertEqual(model.default_jobs({model.JOBS_VARIABLE: "1"}, available=8), 1)
-        self.assertEqual(model.default_jobs({model.JOBS_VARIABLE: "12"}, available=8), 2)
+        self.assertEqual(model.default_jobs({model.JOBS_VARIABLE: "1"}, available=32), 1)
+        self.assertEqual(model.default_jobs({model.JOBS_VARIABLE: "12"}, available=32), 4)
         self.assertEqual(model.default_jobs({model.JOBS_VARIABLE: "3"}, available=2), 1)
 
     def test_garbled_variable_fails(self):
