@@ -154,22 +154,24 @@ def stimulus(count, words):
 BRIDGES = ROOT / "spice" / "konlad_bridges.sp"
 
 
+def bridge_time(pattern, name, text=None):
+    """A time in seconds from the bridges file, where pattern's groups are its number and its unit."""
+    text = BRIDGES.read_text() if text is None else text
+    match = re.search(pattern, text)
+    if not match:
+        raise BenchError(f"{BRIDGES} has no readable {name}")
+    return float(match[1]) * {"p": 1e-12, "n": 1e-9, None: 1.0}[match[2]]
+
+
 def clock_edge(text=None):
     """Rise time of the logic's output bridges, from the konlad_logic_out model in the bridges file."""
-    text = BRIDGES.read_text() if text is None else text
-    match = re.search(r"(?m)^\.model\s+konlad_logic_out\s+dac_bridge\b.*\st_rise\s*=\s*([0-9.]+)(p|n)?(?:\s|$)", text)
-    if not match:
-        raise BenchError(f"{BRIDGES} has no readable t_rise of konlad_logic_out")
-    return float(match[1]) * {"p": 1e-12, "n": 1e-9, None: 1.0}[match[2]]
+    return bridge_time(r"(?m)^\.model\s+konlad_logic_out\s+dac_bridge\b.*\st_rise\s*=\s*([0-9.]+)(p|n)?(?:\s|$)",
+                       "t_rise of konlad_logic_out", text)
 
 
 def logic_delay(text=None):
     """The logic's clock-to-output delay, from the logic_delay parameter of the bridges file."""
-    text = BRIDGES.read_text() if text is None else text
-    match = re.search(r"(?m)^\.param\s+logic_delay\s*=\s*([0-9.]+)(p|n)?\s*$", text)
-    if not match:
-        raise BenchError(f"{BRIDGES} has no readable logic_delay")
-    return float(match[1]) * {"p": 1e-12, "n": 1e-9, None: 1.0}[match[2]]
+    return bridge_time(r"(?m)^\.param\s+logic_delay\s*=\s*([0-9.]+)(p|n)?\s*$", "logic_delay", text)
 
 
 def analog_clock(count, edge):

@@ -181,16 +181,16 @@ production trim words.
      - INL (LSB)
      - Missing codes
    * - tt
-     - 0.101
-     - 0.355
+     - 0.100
+     - 0.337
      - 0
    * - ss_cold
-     - 0.101
-     - 0.381
+     - 0.100
+     - 0.350
      - 0
    * - ff_hot
-     - 0.201
-     - 0.603
+     - 0.200
+     - 0.654
      - 0
 
 .. figure:: plots/konlad_linearity_worst.png
@@ -205,7 +205,7 @@ production trim words.
    the INL the wire resistance of the row turns and the leakage bow.
 
 The ramp runs the model without noise, because DNL and INL are static figures. The model
-carries 0.18 LSB rms of comparator and kT/C noise at tt, 0.15 LSB at ss_cold and 0.22 LSB at
+carries 0.31 LSB rms of comparator and kT/C noise at tt, 0.27 LSB at ss_cold and 0.36 LSB at
 ff_hot, from the .noise estimate of the preamp chain and the kT/C of the top plates.
 
 Dynamic performance
@@ -223,11 +223,11 @@ largest other bin from bin 1 to Nyquist, DC left out.
    * - Corner
      - SFDR (dB)
    * - tt
-     - 84.2
+     - 82.7
    * - ss_cold
-     - 84.2
+     - 82.7
    * - ff_hot
-     - 83.0
+     - 81.7
 
 .. figure:: plots/konlad_spectrum.png
 
@@ -236,33 +236,36 @@ largest other bin from bin 1 to Nyquist, DC left out.
 Model against transistors
 -------------------------
 
-The model is held to the transistor converter at its own transitions. At each corner the
-agreement bench runs the model without noise, since the transistor runs are noiseless, finds
-its transitions into codes 2, 400 (a fine-segment boundary), 512 (a coarse-row boundary) and
-1022 on a fine ramp, and converts a pair of inputs a quarter LSB either side of each on the
-transistor converter with the production words. A pair whose transistor codes differ from the
-model's shows a transistor transition more than a quarter LSB from the model's.
+The model is held to the transistor converter at every corner. The agreement bench runs the
+model without noise, since the transistor runs are noiseless, and converts the eight DC inputs
+on both. It also finds the model's transitions into codes 2, 400 (a fine-segment boundary), 511,
+512 and 513 (the major carry) and 1022 on a fine ramp, and converts a pair of inputs a quarter
+LSB either side of each on the transistor converter with the production words, each pair after
+a DC input in the same deck. A pair whose transistor codes differ from the model's shows a
+transistor transition more than a quarter LSB from the model's.
 
-.. list-table:: Model against transistors, pairs a quarter LSB either side of four model transitions
+.. list-table:: Model against transistors
    :header-rows: 1
-   :widths: 25 25 50
+   :widths: 25 35 40
 
    * - Corner
-     - Worst code difference (LSB)
+     - Worst code difference over the eight DC inputs (LSB)
      - Pairs that differ
    * - tt
-     - 1
-     - 1: at code 1022 the transistors' transition lies more than a quarter LSB above the model's
+     - 0
+     - 0
    * - ss_cold
      - 0
      - 0
    * - ff_hot
-     - 1
-     - 4: at code 2 the transistors' transition lies below the model's, at 400, 512 and 1022 above it
+     - 0
+     - 0
 
-The worst code difference meets its limit of 1 LSB at every corner, but the quarter-LSB check
-fails at tt and ff_hot and is listed as open. The model has no VIN-dependent term of the sampler
-or of the auto-zero switch's bootstrap, which is the first suspect; no mend has been tried.
+At ff_hot the comparator keeps a small memory of the trials before each decision, because the
+preamps' input pairs draw gate current onto their held plates at 105 C. The history bench puts
+the difference between histories at 103.3 uV at ff_hot, 21.6 uV at tt and 5.5 uV at ss_cold,
+against a goal of 78 uV (0.1 LSB) that is missed at ff_hot. The model carries it as a term per
+trial that the offset block measures, so the DNL and INL above include it.
 
 Trim
 ----
@@ -279,7 +282,7 @@ The tester converts quarter-LSB steps across the transitions nearest codes 64 an
 27 C with both words at 8, converting each step eight times so that noise costs at most
 about 0.5 LSB of gain after trim, and computes both words with the trim computation in
 rtl/konlad_trim.sv. The words found at tt on the transistor converter are offset 9 and
-gain 9 (trim/words), and these are the production words that every other figure in this
+gain 8 (trim/words), and these are the production words that every other figure in this
 sheet uses.
 
 .. list-table:: Trim at tt, transistors with the extracted string (trim bench)
@@ -288,13 +291,13 @@ sheet uses.
 
    * - Error
      - At words 8 and 8
-     - At words 9 and 9
+     - At words 9 and 8
    * - Offset (LSB)
-     - 0.36
-     - -0.11
+     - 0.375
+     - -0.125
    * - Gain (LSB)
-     - 0.29
-     - -0.29
+     - 0
+     - 0
 
 The step of every word is measured on the extracted string by the trim_steps bench, as the
 change of VB - VA for the offset word and the move of the full-scale transition for the gain
@@ -361,21 +364,23 @@ OpenROAD-flow-scripts platform ihp-sg13g2 with the kit's standard cells.
 Open items
 ----------
 
-The preamp chain's input noise, estimated from .noise, is 122, 102 and 146 uV rms at tt,
-ss_cold and ff_hot against a 100 uV goal, so that stretch goal is missed. The DAC time
-constant at ss_cold, fitted to the tail of a step, is 57.0 ns against a 60 ns budget, which
-leaves little margin, while the string settles within its 700 ns limit (agreement bench of the
-8-core run on a914a75, extracted string). The full list, with the layout and simulator items,
+The preamp chain's input noise, estimated from .noise, is 239, 206 and 274 uV rms at tt,
+ss_cold and ff_hot against a 100 uV goal, so that stretch goal is missed. It rose from 122, 102
+and 146 uV when the input pairs were made small to cut the comparator's memory of a
+conversion's history, which still exceeds its 78 uV goal at ff_hot (103.3 uV). The DAC time
+constant at ss_cold, fitted to the tail of a step, is 54.3 ns against a 60 ns budget, which
+leaves little margin, while the string settles within its 700 ns limit (agreement and settling
+benches of the 8-core run, extracted string). The full list, with the layout and simulator items,
 is signoff/pending.
 
 Sources
 -------
 
 Unless a row says otherwise, every figure comes from the 8-core run of ``make test`` of
-2026-12-25 on a clean clone of commit a914a75, which runs ``signoff run`` on
+2026-12-26 on a clean clone of commit 21b81fd, which runs ``signoff run`` on
 signoff/konlad.toml and signoff/string.toml. signoff/string.toml ended with SIGNOFF PASS, and
-signoff/konlad.toml with SIGNOFF OPEN: its one failing row is the project's own count of the
-model's transitions missed by more than a quarter LSB (4 pairs at ff_hot, 1 at tt), which the
+signoff/konlad.toml with SIGNOFF OPEN: its one failing row is the project's own limit on the
+comparator's memory of a conversion's history (103.3 uV against 78 uV at ff_hot), which the
 pending list holds. The electrical table and the plots are generated from that run's spec
 folder by ``make datasheet``. The trim table comes from the trim-steps bench, which has not
 changed since the CI run on commit aa7f190 that it was generated from.

@@ -2,6 +2,8 @@
 * Shared by the converter and by every bench that drives the string's controls as the converter does.
 
 * Clock to a registered output of the logic
+* An upper bound: OpenSTA on the routed logic gives CLK to AZ falling as 0.95 ns at the
+* platform's slow corner and 0.36 ns at its fast corner, with 10 fF on AZ and a 5 % derate.
 .param logic_delay=1n
 
 * Bridge edges as a standard cell's, not the 1 ns default

@@ -41,11 +41,11 @@ simulates its extracted netlist. The other blocks are schematics so far.
 
 ## Results
 
-Every figure below comes from one run of `make test` on a clean clone of commit a914a75 on
-2026-12-25, on 8 cores (called the 8-core run below), unless its row names another run.
+Every figure below comes from one run of `make test` on a clean clone of commit 21b81fd on
+2026-12-26, on 8 cores (called the 8-core run below), unless its row names another run.
 signoff/string.toml ended SIGNOFF PASS there, and signoff/konlad.toml SIGNOFF OPEN: its one
-failing row is the project's own count of the model's transitions missed by more than a quarter
-LSB, listed in signoff/pending. The
+failing row is the project's own limit on the comparator's memory of a conversion's history,
+missed at ff_hot and listed in signoff/pending. The
 string is simulated as its extracted layout (Magic's capacitance extraction, reduced for
 simulation) and every other analog block as its schematic, with the logic running in ngspice
 by d_cosim. Rows marked model come from the real-number model (model/konlad_model.sv), fed by
@@ -55,30 +55,31 @@ converter for an integrator.
 
 | Figure | Limit | Result | Margin | Where | Netlist |
 |---|---|---|---|---|---|
-| Worst DNL, 20 mismatch samples a corner | 0.5 LSB | 0.050 to 0.201 LSB | 0.299 LSB, though at ff_hot the transistors disagree with the model until model_bracket_misses is 0 | ff_hot | model, extracted string |
+| Worst DNL, 20 mismatch samples a corner | 0.5 LSB | 0.100 to 0.200 LSB | 0.300 LSB | ff_hot | model, extracted string |
 | Missing codes, 20 mismatch samples a corner | 0 | 0 | | every corner | model, extracted string |
-| Worst INL after trim, endpoint fit, 20 mismatch samples a corner | 1 LSB | 0.150 to 0.603 LSB | 0.397 LSB, though at ff_hot the transistors disagree with the model until model_bracket_misses is 0 | ff_hot | model, extracted string |
-| Worst DNL without mismatch | 0.5 LSB | 0.051 LSB | 0.449 LSB | tt | model, extracted string |
-| Worst model code minus transistor code, pairs a quarter LSB either side of four model transitions | 1 LSB | 1 LSB at tt and ff_hot, 0 at ss_cold | 0 | tt, ff_hot | model and extracted string |
-| Pairs whose transistor codes differ from the model's (project row) | 0 | 1 at tt, 0 at ss_cold, 4 at ff_hot | missed, pending | ff_hot | model and extracted string |
-| SFDR, coherent 4096-point sine (stretch) | 68 dB | 82.95 to 84.22 dB | 14.95 dB | ff_hot | model, extracted string |
+| Worst INL after trim, endpoint fit, 20 mismatch samples a corner | 1 LSB | 0.337 to 0.654 LSB | 0.346 LSB | ff_hot | model, extracted string |
+| Worst DNL without mismatch | 0.5 LSB | 0.050 LSB | 0.450 LSB | tt | model, extracted string |
+| Eight DC inputs, worst model code minus transistor code | 1 LSB | 0 at every corner | 1 LSB | every corner | model and extracted string |
+| Pairs a quarter LSB either side of the model's transitions into codes 2, 400, 511, 512, 513 and 1022 whose transistor codes differ from the model's (project row) | 0 | 0 at every corner | | every corner | model and extracted string |
+| Difference between the trip points of a deciding trial after different SAR histories (project row) | 78 uV | 21.6, 5.5 and 103.3 uV at tt, ss_cold and ff_hot | missed by 25.3 uV, pending | ff_hot | schematic |
+| SFDR, coherent 4096-point sine (stretch) | 68 dB | 81.71 to 82.66 dB | 13.71 dB | ff_hot | model, extracted string |
 | Eight DC inputs after trim, worst error | 1 LSB | 0 LSB | 1 LSB | tt | extracted string |
-| Eight DC inputs with the typical words, worst error | 2 LSB | 0 at tt and ss_cold, 1 LSB at ff_hot | 1 LSB | every corner | extracted string |
-| VDD current at 50 kS/s | 200 uA | 48.98 uA | 151 uA | tt | extracted string |
+| Eight DC inputs with the typical words, worst error | 2 LSB | 0 at every corner | 2 LSB | every corner | extracted string |
+| VDD current at 50 kS/s | 200 uA | 48.73 uA | 151 uA | tt | extracted string |
 | Wrong decisions at +/-390 uV, 20 mismatch samples | 0 | 0 at every corner | | every corner | schematic |
-| Worst coarse-row step settled to 0.25 LSB, steps counted from the clock edge | 700 ns | 621.1 ns | 78.9 ns | ss_cold | extracted string |
-| CMFB phase margin, worst of the three preamps | 60 deg | 65.4 deg | 5.4 deg | ss_cold | schematic |
+| Worst coarse-row step settled to 0.25 LSB, steps counted from the clock edge | 700 ns | 554.1 ns | 145.9 ns | ss_cold | extracted string |
+| CMFB phase margin, worst of the three preamps | 60 deg | 61.9 deg | 1.9 deg | ss_cold | schematic |
 | Bias start-up from VDD at 90 % | 20 us | 0.93 us | 19.1 us | ss_cold | schematic |
 | Logic bench and reset test failures | 0 | 0 | | Icarus | RTL and model |
 | Setup and hold slack of the routed logic, slow and fast, 5 % derate | 0 ns | 68.2 and 0.18 ns | 0.18 ns | OpenROAD flow | routed logic |
 | Routing violations of the routed logic | 0 | 0 | | OpenROAD flow | routed logic |
 | Rail inputs that do not give code 0 or 1023 | 0 | 0 | | every corner | extracted string |
-| Conversion right after a rail input, worst error | 1 LSB at tt, 2 LSB | 0 LSB at tt, 1 LSB | 1 LSB | ff_hot | extracted string |
+| Conversion right after a rail input, worst error | 1 LSB at tt, 2 LSB | 0 LSB at every corner | 1 LSB | every corner | extracted string |
 | Whole-converter runs that needed a second solver set (project rows) | 0 | 0 in every bench at every corner | | every corner | extracted string |
-| Auto-zero time constant of the top plates | 100 ns | 44.0 ns | 56 ns | ss_cold | schematic |
-| Preamp-chain input noise from .noise (stretch, an estimate) | 100 uV | 102 to 146 uV | missed by 46 uV | ff_hot | schematic |
-| Offset and gain error before trim | | 0.36 and 0.29 LSB | | tt | extracted string |
-| Offset and gain error after trim | | -0.11 and -0.29 LSB | | tt | extracted string |
+| Auto-zero time constant of the top plates | 100 ns | 86.2 ns | 13.8 ns | ss_cold | schematic |
+| Preamp-chain input noise from .noise (stretch, an estimate) | 100 uV | 206 to 274 uV | missed by 174 uV | ff_hot | schematic |
+| Offset and gain error before trim | | 0.375 and 0 LSB | | tt | extracted string |
+| Offset and gain error after trim | | -0.125 and 0 LSB | | tt | extracted string |
 | Step of each trim word, offset and gain | 0.4 to 0.6 LSB | 0.493 to 0.505 LSB | 0.095 LSB | every corner | extracted string |
 | Reference current through the string | 40 uA | 27.0 to 32.1 uA | 7.9 uA | ff_hot | extracted string |
 | Fine string in coarse units | 160 | 1177 to 2329 | 1017 | ff_hot | extracted string |
@@ -90,10 +91,16 @@ converter for an integrator.
 | LU.b, largest distance from N+ to a substrate tie | 20 um | 10.8 um | 9.2 um | | layout (make rules) |
 | Wide-metal spacing violations (M1.e, M1.f, Mn.e, Mn.f) | 0 | 0 | | | layout (make rules) |
 
-The trim words found at tt and 27 C are offset 9 and gain 9 (trim/words, written by
+At ff_hot the comparator keeps up to 0.13 LSB of a conversion's history (the project row above),
+and the model carries it as a term per trial that its offset block measures, so the DNL and INL
+rows at ff_hot include it. The history bench and the design notes (History of a conversion held
+at 105 C) give its cause and the attempts to cut it.
+
+The trim words found at tt and 27 C are offset 9 and gain 8 (trim/words, written by
 `make trim`). The model's block runs measured a DAC time constant, fitted to the tail of a step,
-of 39.2, 57.0 and 24.4 ns and a control delay from the clock edge to the switch of 1.16, 1.20 and
-1.13 ns at tt, ss_cold and ff_hot (agreement bench). The drawn string is 315.6 x 465.0 um
+of 37.2, 54.3 and 23.1 ns, a control delay from the clock edge to the switch of 1.15, 1.20 and
+1.17 ns, and a comparator offset after auto-zero of 6.4, 9.2 and 34.1 uV at tt, ss_cold and
+ff_hot (agreement bench). The drawn string is 315.6 x 465.0 um
 (doc/plots/konlad_string_layout.png), and the routed logic is 7156 um2 of standard cells drawing
 9.3 uW at the flow's fast corner. The planted faults (a CMFB capacitor tied to VSS, a coarse unit
 drawn long, the odd-row reversal dropped from the array's links, the fine units typed ten times
