@@ -315,10 +315,10 @@ a914a75 (2026-12-25) unless the row names another.
        a quarter LSB of the model's transition, 0.5 a quarter to three quarters above it, -1
        three quarters to 1.25 below it), and a line that says which side. The pairs sit at
        codes 2, 400, 511, 512, 513 and 1022, so the carry into 512 is among them.
-     - Unit tests in tests/test_agreement.py (difference over the DC inputs only, shifts with
-       their sign in both orders, every pair after a DC input, garbled input) pass. No run of
-       the agreement bench on the transistors has been recorded since the change, at any
-       corner.
+     - Agreement bench in the 8-core run on 21b81fd: code_diff_lsb 0 and model_bracket_misses
+       0 at every corner, and no pair shifted. At ff_hot nine decks that converted one input
+       three times gave the same code each time from 511.1 to 511.9 LSB (design notes, First
+       conversion after power-up). Unit tests in tests/test_agreement.py pass.
    * - RF26
      - spice/konlad_adc.sp has a second clock port, 1 kOhm stands for the latch's clock
        buffer, and the offset block opens AZ at the latch's clock edge while the converter
@@ -342,11 +342,9 @@ a914a75 (2026-12-25) unless the row names another.
      - The plates block (benches/blocks/cmim_density.sp) reads the area and perimeter density
        of cap_cmim from the kit's model at the corner, ahead of every other block run. Cin and
        Cg are sized from it, and the offset block is written with them.
-     - Linearity bench without mismatch (signoff sim, 2026-12-26): area density 1.5, 1.65 and
-       1.35 fF/um2 at tt, ss_cold and ff_hot, c_in_ff 1502.9 and 1652.7 fF and cap_ratio
-       0.0050649 and 0.0050451 at tt and ss_cold. The ff_hot run stopped in the model after
-       its block runs, so its density is read from the plates block's log. The unit tests of
-       the density in tests/test_model.py pass.
+     - Agreement bench in the 8-core run on 21b81fd: area density 1.5, 1.65 and 1.35 fF/um2
+       give c_in_ff 3004.3, 3304.0 and 2704.6 fF at tt, ss_cold and ff_hot (Cin is now
+       44.7 x 44.7 um). The unit tests of the density in tests/test_model.py pass.
    * - RF28
      - The RF23 row said that the reduction keeps the control trunks' coupling into the DAC
        path, which layout/reduce_extraction.py grounds. The datasheet gave the DAC time
@@ -357,8 +355,20 @@ a914a75 (2026-12-25) unless the row names another.
      - The RF23 row says that the reduction grounds that coupling. The datasheet quotes the
        tail fit at ss_cold. The README's DNL and INL rows, both worst at ff_hot, say that the
        transistors disagree with the model there until model_bracket_misses is 0.
-     - Reading. The 57.0 ns is the agreement bench's tail fit at ss_cold in the 8-core run on
-       a914a75.
+     - Reading. The 57.0 ns was the agreement bench's tail fit at ss_cold in the 8-core run on
+       a914a75; with Cin doubled it is 54.3 ns in the 8-core run on 21b81fd, and the datasheet
+       quotes that.
+   * - RF29
+     - A clean-clone run of 07e8260 took 159.0 CPU minutes on 8 cores, over the 150 that make
+       test is held to, and the next changes add runs.
+     - CI bound missed
+     - The whole-converter decks stop right after their last code and take a 50 ns step
+       ceiling, the trim bench sweeps half an LSB either side and places its second pass from
+       the first (design notes, Time steps, read-out and trim sweeps), the comparator, offset
+       and history decks clock through pwl edges on breakpoints, and each bench takes an eighth
+       of the cores because signoff already fills them.
+     - 8-core run of bash .ci/run on a clean clone of 21b81fd: green, 25.1 minutes of wall time
+       and 142.6 minutes of CPU. The two-core run is recorded in the README.
    * - R2-1
      - One LSB is about 27 Ohm of coarse string, so a 14 Ohm row turn adds 0.5 LSB at
        code 256, and a capacitance-only extraction hides it.

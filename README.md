@@ -109,34 +109,27 @@ check that their [[fault]] entry names.
 
 ## CPU and time on two cores
 
-`make test` on a clean clone of a914a75 on 8 cores took 20.8 minutes of wall time and 141.2
-minutes of CPU (user and system), for the tests, signoff/konlad.toml and signoff/string.toml,
-against the 150 minutes that it is held to. The whole-converter runs took 81.9 minutes of it
-(ngspice's own CPU as the benches print it: trim 34.6, agreement 18.5, convert 17.7,
-overrange 8.9 and supply 2.2), and no run needed a second solver set. One two-conversion run
-at tt took 85.5 s of CPU on average in the convert bench of that run, with all 8 cores busy.
-A later complete `bash .ci/run` on a fresh clone of 66e66f1 (which holds the same decks) on 8
-cores ended green in 22.6 minutes and took 153.9 minutes of CPU by `/usr/bin/time -v`, the
-package step included; its whole-converter runs took 88.7 minutes against 81.9 for the same
-decks, so this machine's speed moved by about 8 % between the two runs, and the 150 minutes are
-not held with the margin that needs (signoff/pending).
+A complete `bash .ci/run` on a clean clone of 21b81fd on 8 cores (the 8-core run) ended green in
+25.1 minutes of wall time and took 142.6 minutes of CPU (user and system, by `/usr/bin/time -v`,
+the package step included), against the 150 minutes that `make test` is held to. The
+whole-converter runs took 75.7 minutes of it (ngspice's own CPU as the benches print it: trim
+16.0, agreement 35.6, convert 13.9, overrange 8.4 and supply 1.8), the history bench 7.1, and no
+run needed a second solver set. The trim bench's two passes took 28 conversions at tt.
+
+Two runs on the way there (the same decks except where said) show what the parallel runs cost.
+With each bench taking three quarters of the cores, a CI run on 8 cores kept about 17 processes
+runnable and took 159.5 minutes of CPU (a mismatch sample of the offset block then stopped on its
+time step, since mended); with a quarter, 147.0 minutes without signoff/string.toml. signoff
+already runs as many bench runs at once as there are cores, so each bench now takes an eighth of
+them, at least one. The CPU of the same deck still moves by about 8 % between runs on this
+machine, so the 7.4 minutes left under 150 are a thin margin.
 
 A complete CI run on two cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
 a914a75 (nproc then says 2), ended green in 66.0 minutes of wall time (3961 s by its own count)
 and 127.7 minutes of CPU, against the 110 minutes that it is held to and the 120 of the
-smallest machine. Both configurations gave the same verdicts and figures as the 8-core run, with
-no solver retry, and one two-conversion run at tt took 81.1 s of CPU on average in its convert
-bench. The benches size their parallel runs by the cores they may use (three quarters of
-them, at least one), so on two cores each whole-converter bench runs one deck at a time.
-
-Since then the agreement bench converts 20 inputs a corner in seven decks, and the history bench
-was added. On 00327be the whole-converter benches took 92.4 CPU minutes, run one bench and
-corner at a time by `signoff sim` on a shared machine (2026-12-26). A 50 ns step ceiling, a stop
-right after each run's last code and narrower trim sweeps brought that to 70.6 minutes with the
-same codes and trim figures (design notes, Time steps, read-out and trim sweeps). That is worth
-about 25 to 30 minutes of `make test`, which is not yet enough for its 150 (signoff/pending).
-`make test` has not been run with these changes. `KONLAD_MAX_JOBS` lowers the parallel runs of
-every whole-converter and model bench on a shared machine.
+smallest machine. It has not yet been run on the present decks. On two cores each bench runs
+one deck at a time. `KONLAD_MAX_JOBS` lowers the parallel runs of every whole-converter and
+model bench on a shared machine.
 
 ## Set-up
 
