@@ -766,5 +766,18 @@ took up to 10 % more or less CPU from one run to the next on the shared machine,
 points are the steadier measure. On the trim, convert, over-range and supply decks, which are
 the same in all three, the 8-core run on a914a75 spent 15 % more CPU than these runs and the CI
 run on 66e66f1 about 25 % more, so the cut is worth about 25 to 30 minutes of make test. That is
-not enough to bring make test with the larger agreement bench back under its 150 minutes, and
-make test has not been run with these changes (pending list).
+not enough on its own to bring make test with the larger agreement bench back under its 150
+minutes.
+
+Parallel runs in CI
+-------------------
+
+The first CI run with these changes (8 cores, before the comparator's history work was
+finished) took 159.5 minutes of CPU, with about 17 processes runnable for most of the run:
+signoff runs as many bench runs at once as there are cores, and each whole-converter or model
+bench ran three quarters of the cores' worth of decks inside it. The agreement bench at tt took
+874 s of ngspice CPU there against 638 s with one deck a bench. With a quarter of the cores a
+bench it took 775 s and make test 147.0 minutes without signoff/string.toml, and with an eighth
+(one deck at a time on 8 cores) 746 s and 142.6 minutes for the complete CI run, with the same
+figures in every run. The wall time went from 21.9 to 25.1 minutes, because the longest benches
+now run their decks one after another. On two cores every bench already ran one deck at a time.
