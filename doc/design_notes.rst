@@ -772,8 +772,9 @@ minutes.
 Parallel runs in CI
 -------------------
 
-The first CI run with these changes (8 cores, before the comparator's history work was
-finished) took 159.5 minutes of CPU, with about 17 processes runnable for most of the run:
+The first CI run with these changes and the present comparator (8 cores, on fb8570c, where one
+mismatch sample of the offset block stopped on its time step) took 159.5 minutes of CPU, with
+about 17 processes runnable for most of the run:
 signoff runs as many bench runs at once as there are cores, and each whole-converter or model
 bench ran three quarters of the cores' worth of decks inside it. The agreement bench at tt took
 874 s of ngspice CPU there against 638 s with one deck a bench. With a quarter of the cores a
