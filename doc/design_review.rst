@@ -17,7 +17,9 @@ come from the CI run of 2026-12-25 on commit 9c8e70b (the first with the model).
 figures come from the real-number model fed by block runs of the extracted string and the
 schematic comparator at the same corner and sample. The review of the signed-off build raised
 RF16 to RF23, and their runs are the 8-core run of ``make test`` on a clean clone of commit
-a914a75 (2026-12-25) unless the row names another.
+a914a75 (2026-12-25) unless the row names another. The review of the CI and model build raised
+RF24 to RF29, whose runs are the 8-core CI run on a clean clone of 21b81fd (2026-12-26) unless
+the row names another.
 
 .. list-table::
    :header-rows: 1
@@ -300,8 +302,10 @@ a914a75 (2026-12-25) unless the row names another.
        model.
      - History bench (signoff sim, 2026-12-26, schematic): 991, 229 and 54 uV before, 103.3,
        21.5 and 5.5 uV after at ff_hot, tt and ss_cold, against 78 uV, so the row is missed at
-       ff_hot (pending list). The comparator bench made no wrong decision in 20 samples at
-       every corner, and the three CMFB margins, start-up and the AZ time constant stay met.
+       ff_hot (pending list), the same in the 8-core run on 21b81fd. The comparator bench made
+       no wrong decision in 20 samples at every corner, the three CMFB margins, start-up and
+       the AZ time constant stay met, and the agreement bench's pairs at codes 511, 512 and 513
+       agree with the model at every corner.
    * - RF25
      - The locked row model_agreement is defined over the eight DC inputs, but the agreement
        bench took code_diff_lsb over the bracket pairs. A pair counted only as a miss or not,
