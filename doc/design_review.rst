@@ -357,8 +357,10 @@ the row names another.
        the transistors by more than a quarter LSB at ff_hot.
      - Documents claimed what the code does not do
      - The RF23 row says that the reduction grounds that coupling. The datasheet quotes the
-       tail fit at ss_cold. The README's DNL and INL rows, both worst at ff_hot, say that the
-       transistors disagree with the model there until model_bracket_misses is 0.
+       tail fit at ss_cold. The README's DNL and INL rows, both worst at ff_hot, said that the
+       transistors disagree with the model there until model_bracket_misses reached 0, which
+       it did with the carry brackets in the 8-core run on 21b81fd; the README now says that
+       the model carries the comparator's history term.
      - Reading. The 57.0 ns was the agreement bench's tail fit at ss_cold in the 8-core run on
        a914a75; with Cin doubled it is 54.3 ns in the 8-core run on 21b81fd, and the datasheet
        quotes that.
