@@ -503,7 +503,8 @@ The figures below come from the history bench on the schematic, with signoff sim
    bench makes no wrong decision in 20 samples at ss_cold.
 
 The build keeps the third attempt with 28 um storage plates: 103.3 uV at ff_hot, 21.5 uV at tt
-and 5.6 uV at ss_cold, against 991, 229 and 54 uV before. At ff_hot the top plates carry 18 to
+and 5.6 uV at ss_cold, against 991, 229 and 54 uV before. With the latch clock later moved to pwl
+edges on breakpoints, the 8-core CI run on 21b81fd read 103.3, 21.6 and 5.5 uV. At ff_hot the top plates carry 18 to
 23 uV of it and the storage plates of the second preamp 15 to 21 uV. The row is still missed at
 ff_hot and is on the pending list with this figure. The trade is paid in noise, because the
 small pair's flicker noise is higher: the stretch row preamp_noise reads about 273 uV at ff_hot

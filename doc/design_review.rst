@@ -302,7 +302,7 @@ the row names another.
        model.
      - History bench (signoff sim, 2026-12-26, schematic): 991, 229 and 54 uV before, 103.3,
        21.5 and 5.5 uV after at ff_hot, tt and ss_cold, against 78 uV, so the row is missed at
-       ff_hot (pending list), the same in the 8-core run on 21b81fd. The comparator bench made
+       ff_hot (pending list); 103.3, 21.6 and 5.5 uV in the 8-core run on 21b81fd. The comparator bench made
        no wrong decision in 20 samples at every corner, the three CMFB margins, start-up and
        the AZ time constant stay met, and the agreement bench's pairs at codes 511, 512 and 513
        agree with the model at every corner.
