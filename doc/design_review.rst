@@ -374,7 +374,8 @@ the row names another.
        and history decks clock through pwl edges on breakpoints, and each bench takes an eighth
        of the cores because signoff already fills them.
      - 8-core run of bash .ci/run on a clean clone of 21b81fd: green, 25.1 minutes of wall time
-       and 142.6 minutes of CPU. The two-core run is recorded in the README.
+       and 142.6 minutes of CPU. Two-core run (taskset -c 0,1, clean clone of 870ccdb, same
+       decks): green in 75.0 minutes of wall time and 144.5 minutes of CPU, same figures.
    * - R2-1
      - One LSB is about 27 Ohm of coarse string, so a 14 Ohm row turn adds 0.5 LSB at
        code 256, and a capacitance-only extraction hides it.

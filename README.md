@@ -125,10 +125,11 @@ them, at least one. The CPU of the same deck still moves by about 8 % between ru
 machine, so the 7.4 minutes left under 150 are a thin margin.
 
 A complete CI run on two cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
-a914a75 (nproc then says 2), ended green in 66.0 minutes of wall time (3961 s by its own count)
-and 127.7 minutes of CPU, against the 110 minutes that it is held to and the 120 of the
-smallest machine. It has not yet been run on the present decks. On two cores each bench runs
-one deck at a time. `KONLAD_MAX_JOBS` lowers the parallel runs of every whole-converter and
+870ccdb (nproc then says 2; the same decks as 21b81fd), ended green in 75.0 minutes of wall
+time (4499 s by its own count) and 144.5 minutes of CPU, against the 110 minutes that it is
+held to and the 120 of the smallest machine. Both configurations gave the same verdicts and the
+same figures as the 8-core run, with no solver retry. On two cores each bench runs one deck at
+a time. `KONLAD_MAX_JOBS` lowers the parallel runs of every whole-converter and
 model bench on a shared machine.
 
 ## Set-up
