@@ -200,7 +200,7 @@ def zeroing(ratio, top_gain):
     ]
 
 
-def deck(corner, code, ratio, delay, c_in=3e-12):
+def deck(corner, code, ratio, delay, c_in):
     conversions = [history(code, corner.lsb, kind) for kind in KINDS]
     deciding = BITS - 1 - deciding_bit(code)
     lines = control_lines(len(conversions), delay)

@@ -27,8 +27,8 @@ xbias_c IBC IBC VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u p
 * input stage
 * The gates sit on held plates, and their tunnelling current at 105 C follows the pair's
 * imbalance and so the conversion's history. It grows with W far more than with L, so the pair
-* is narrow and short: 2/0.25 keeps the history error within 0.1 LSB at ff_hot, at the cost of
-* flicker noise that 8/0.5 kept lower.
+* is narrow and short: against 8/0.5, 2/0.25 cut the history error at ff_hot from about 1 mV
+* to about 0.1 mV, still above 0.1 LSB, at the cost of flicker noise that 8/0.5 kept lower.
 xtail tail IBN VDD VDD sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u
 xin_p amp_n INP tail VDD sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xin_n amp_p INN tail VDD sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
