@@ -122,7 +122,9 @@ runnable and took 159.5 minutes of CPU (a mismatch sample of the offset block th
 time step, since mended); with a quarter, 147.0 minutes without signoff/string.toml. signoff
 already runs as many bench runs at once as there are cores, so each bench now takes an eighth of
 them, at least one. The CPU of the same deck still moves by about 8 % between runs on this
-machine, so the 7.4 minutes left under 150 are a thin margin.
+machine, so the 7.4 minutes left under 150 are a thin margin. A last complete run on a clean
+clone of 4d4423e (a comment and a default argument changed) ended green in 25.4 minutes with
+the same figures and took 147.8 minutes of CPU, 2.2 under the bound.
 
 A complete CI run on two cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
 870ccdb (nproc then says 2; the same decks as 21b81fd), ended green in 75.0 minutes of wall
