@@ -71,6 +71,11 @@ Pins
      - input
      - digital
      - 650 kHz conversion clock
+   * - CLK_ANALOG
+     - input
+     - analog
+     - the latch's clock, through 1 kOhm that stands for the latch's clock buffer until it is
+       built; driven with CLK's edges
    * - RST_N
      - input
      - digital
@@ -155,7 +160,11 @@ ss_cold (slow MOS, 1.14 V, -40 C, slow resistors and capacitors) and ff_hot (fas
 10 Ohm and the input through 1 kOhm. Rows with 20 mismatch samples give the mean of the tt
 samples as typical. "Schematic" in the status column means that the analog blocks other
 than the string are simulated as schematics; the string is always its extracted layout.
-Rows marked as stretch are goals and gate nothing.
+Rows marked as stretch are goals and gate nothing. The eight DC inputs of the first two rows,
+and of the model-against-transistors table below, are at the code centres 3, 130, 255, 256,
+511, 512, 768 and 1020, half an LSB from the transitions on either side. An error of 0 there
+does not hold for every input: with the INL that the table gives, an input a few tenths of an
+LSB from a transition can convert 1 LSB off, inside the 2 LSB of the second row.
 
 .. include:: electrical_table.rst
 

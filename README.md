@@ -33,6 +33,7 @@ simulates its extracted netlist. The other blocks are schematics so far.
 | VIN | input | analog | converter input, through 1 kOhm from its source; inputs beyond the references saturate |
 | IBIAS | input | analog | 5 uA bench current into the bias mirror |
 | CLK | input | digital | 650 kHz conversion clock |
+| CLK_ANALOG | input | analog | the latch's clock, through 1 kOhm that stands for the latch's clock buffer until it is built; driven with CLK's edges |
 | RST_N | input | digital | asynchronous reset, active low |
 | STCONV | input | digital | start of conversion, sampled on the falling clock edge; held high it gives 50 kS/s |
 | TRIM_OFFSET[3:0], TRIM_GAIN[3:0] | input | digital | production trim words, 8 is nominal |
@@ -63,8 +64,8 @@ converter for an integrator.
 | Pairs a quarter LSB either side of the model's transitions into codes 2, 400, 511, 512, 513 and 1022 whose transistor codes differ from the model's (project row) | 0 | 0 at every corner | | every corner | model and extracted string |
 | Difference between the trip points of a deciding trial after different SAR histories (project row) | 78 uV | 21.6, 5.5 and 103.3 uV at tt, ss_cold and ff_hot | missed by 25.3 uV, pending | ff_hot | schematic |
 | SFDR, coherent 4096-point sine (stretch) | 68 dB | 81.71 to 82.66 dB | 13.71 dB | ff_hot | model, extracted string |
-| Eight DC inputs after trim, worst error | 1 LSB | 0 LSB | 1 LSB | tt | extracted string |
-| Eight DC inputs with the typical words, worst error | 2 LSB | 0 at every corner | 2 LSB | every corner | extracted string |
+| Eight DC inputs at the code centres 3, 130, 255, 256, 511, 512, 768 and 1020 after trim, worst error | 1 LSB | 0 LSB | 1 LSB | tt | extracted string |
+| Eight DC inputs at the code centres 3, 130, 255, 256, 511, 512, 768 and 1020 with the typical words, worst error | 2 LSB | 0 at every corner | 2 LSB | every corner | extracted string |
 | VDD current at 50 kS/s | 200 uA | 48.73 uA | 151 uA | tt | extracted string |
 | Wrong decisions at +/-390 uV, 20 mismatch samples | 0 | 0 at every corner | | every corner | schematic |
 | Worst coarse-row step settled to 0.25 LSB, steps counted from the clock edge | 700 ns | 554.1 ns | 145.9 ns | ss_cold | extracted string |
