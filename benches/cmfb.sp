@@ -15,8 +15,8 @@ xcr top_n dac cap_cmim w=44.7u l=44.7u
 ctop_p top_p 0 12f
 ctop_n top_n 0 12f
 * AZ switch bootstrap, as in konlad_frontend
-xboot_p boot_p dac cap_cmim w=5.1u l=5.1u
-xboot_n boot_n dac cap_cmim w=5.1u l=5.1u
+xboot_p boot_p dac cap_cmim w=22u l=22u
+xboot_n boot_n dac cap_cmim w=22u l=22u
 
 * While AZ is low every plate floats on the charge stored at auto-zero, which leakage alone
 * cannot set at DC. The inductors hold the plates at VCM for the operating point and are

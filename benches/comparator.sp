@@ -68,18 +68,30 @@ rin vin_drive vin 1k
 
 * DAC behind the string's Thevenin resistance and load
 * Cycle 0 stands for the end of the previous conversion, so sampling starts with a full
-* plate kick. After sampling come a +/-40 uV pair for the small-signal gain, then three
-* groups of overdrive, test and the test level held for one more latch instant, which
-* gives the settled value. The last positive test follows the negative overdrive that
-* puts the first top plate near VSS.
-.param t1={period + dac_delay} t3={3*period + dac_delay} t4={4*period + dac_delay}
-+ t5={5*period + dac_delay} t6={6*period + dac_delay} t8={8*period + dac_delay}
-+ t9={9*period + dac_delay} t11={11*period + dac_delay} t12={12*period + dac_delay}
-vdac_source dac_drive 0 pwl(0 {dac_previous} {t1} {dac_previous} {t1 + 1n} {small_low}
-+ {t4} {small_low} {t4 + 1n} {small_high} {t5} {small_high} {t5 + 1n} {od_high}
-+ {t6} {od_high} {t6 + 1n} {dac_low} {t8} {dac_low} {t8 + 1n} {od_low}
-+ {t9} {od_low} {t9 + 1n} {dac_high} {t11} {dac_high} {t11 + 1n} {od_high}
-+ {t12} {od_high} {t12 + 1n} {dac_low})
+* plate kick. VDAC is set 10 ns after each clock edge for the latch instant half a period
+* later (level dK for latch instant K), and the level for instant 3 is set during sampling.
+* The first order: a +/-40 uV pair for the small-signal gain, then three groups of overdrive,
+* test and the test level held for one more latch instant, which gives the settled value.
+* The last positive test follows the negative overdrive that puts the first top plate near VSS.
+* The alternating order (alternating = 1): every trial from instant 3 to 12 alternates an
+* opposite 0.4 V decision and a test, so the plate under the input is taken near VSS twice
+* before the last positive test.
+.param alternating=0
+.param d3={alternating ? od_high : small_low} d4={alternating ? dac_low : small_high}
++ d5={alternating ? od_low : od_high} d6={alternating ? dac_high : dac_low}
++ d7={alternating ? od_high : dac_low} d8={alternating ? dac_low : od_low}
++ d9={alternating ? od_low : dac_high} d10={alternating ? dac_high : dac_high}
++ d11={alternating ? od_high : od_high} d12={alternating ? dac_low : dac_low}
++ d13={alternating ? dac_low : dac_low}
+.param t1={period + dac_delay} t4={4*period + dac_delay} t5={5*period + dac_delay}
++ t6={6*period + dac_delay} t7={7*period + dac_delay} t8={8*period + dac_delay}
++ t9={9*period + dac_delay} t10={10*period + dac_delay} t11={11*period + dac_delay}
++ t12={12*period + dac_delay} t13={13*period + dac_delay}
+vdac_source dac_drive 0 pwl(0 {dac_previous} {t1} {dac_previous} {t1 + 1n} {d3}
++ {t4} {d3} {t4 + 1n} {d4} {t5} {d4} {t5 + 1n} {d5} {t6} {d5} {t6 + 1n} {d6}
++ {t7} {d6} {t7 + 1n} {d7} {t8} {d7} {t8 + 1n} {d8} {t9} {d8} {t9 + 1n} {d9}
++ {t10} {d9} {t10 + 1n} {d10} {t11} {d10} {t11 + 1n} {d11} {t12} {d11} {t12 + 1n} {d12}
++ {t13} {d12} {t13 + 1n} {d13})
 rdac dac_drive vdac {mid_tap ? r_mid : r_coarse}
 cdac vdac 0 {mid_tap ? c_mid : c_coarse}
 
@@ -192,7 +204,30 @@ meas tran top_after find top at=$&t_after
 let held_shift = abs(top_after - top_high)
 set held_shift = "$&held_shift"
 
-* mid-tap source
+* alternating order on the coarse-node source: tests at instants 4, 8 and 12 are positive and
+* at 6 and 10 negative, each right after an opposite 0.4 V decision
+alterparam alternating = 1
+reset
+let t_stop_alternating = read[12] + 10n
+tran 5n $&t_stop_alternating 0 20n
+let top = v(xcomparator.top_n) - v(xcomparator.top_p)
+let wrong = $wrong_coarse
+let top_margin = 1
+foreach k 4 6 8 10 12
+  let t_read = read[$k]
+  let t_latch = latch[$k]
+  meas tran comp_now find v(comp) at=$&t_read
+  meas tran top_now find top at=$&t_latch
+  let expected = ($k eq 4) + ($k eq 8) + ($k eq 12)
+  let wrong = wrong + ((comp_now gt $threshold/2) ne expected)
+  let top_signed = (2*expected - 1)*top_now
+  let top_margin = (top_margin + top_signed - abs(top_margin - top_signed))/2
+end
+set wrong_coarse = "$&wrong"
+set top_margin = "$&top_margin"
+
+* mid-tap source, first order
+alterparam alternating = 0
 alterparam mid_tap = 1
 reset
 tran 5n $&t_stop 0 20n
@@ -228,6 +263,7 @@ meas tran dac_cross when v(vdac)=$&dac_edge rise=1 from=$&t_step
 
 * figures
 let wrong_decisions = wrong
+let alternating_top_uv = 1e6*$top_margin
 let chain_gain = ($small_gain + small_gain_mid - abs($small_gain - small_gain_mid))/2
 let residual_uv = 1e6*error/$decision_gain
 let decision_gain = $decision_gain
@@ -235,7 +271,7 @@ let top_residual_uv = 1e6*$top_residual_uv
 let va_residual_uv = 1e6*$va_residual_uv
 let held_shift_uv = 1e6*$held_shift
 let dac_tau_ns = 1e9*(dac_cross - t_step)
-print wrong_decisions residual_uv chain_gain decision_gain top_residual_uv va_residual_uv held_shift_uv dac_tau_ns
+print wrong_decisions alternating_top_uv residual_uv chain_gain decision_gain top_residual_uv va_residual_uv held_shift_uv dac_tau_ns
 .endc
 
 .end

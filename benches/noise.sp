@@ -24,8 +24,8 @@ rdac dac_drive dac 10k noisy=0
 xcin top_p vin cap_cmim w=44.7u l=44.7u
 xcr top_n dac cap_cmim w=44.7u l=44.7u
 * AZ switch bootstrap plates, as in the frontend
-xboot_p boot_p vin cap_cmim w=5.1u l=5.1u
-xboot_n boot_n dac cap_cmim w=5.1u l=5.1u
+xboot_p boot_p vin cap_cmim w=22u l=22u
+xboot_n boot_n dac cap_cmim w=22u l=22u
 ctop_p top_p 0 12f
 ctop_n top_n 0 12f
 

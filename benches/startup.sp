@@ -22,8 +22,8 @@ xcr top_n dac cap_cmim w=44.7u l=44.7u
 ctop_p top_p 0 12f
 ctop_n top_n 0 12f
 * AZ switch bootstrap, as in konlad_frontend
-xboot_p boot_p dac cap_cmim w=5.1u l=5.1u
-xboot_n boot_n dac cap_cmim w=5.1u l=5.1u
+xboot_p boot_p dac cap_cmim w=22u l=22u
+xboot_n boot_n dac cap_cmim w=22u l=22u
 
 xpreamp_1 vdd 0 top_n top_p stage1_p stage1_n vcm az bias_n1 bias_c1 cmfb_1 cmfb_1 boot_n boot_p konlad_preamp
 xpreamp_2 vdd 0 stage1_p stage1_n stage2_p stage2_n vcm az bias_n2 bias_c2 cmfb_2 cmfb_2 mid2_p mid2_n konlad_preamp

@@ -48,10 +48,14 @@ xcr_main TOPN bottom_ref cap_cmim w=44.7u l=44.7u
 xcr_trim TOPN bottom_ref cap_cmim w=3.11u l=3.11u
 
 * AZ switch bootstrap, to the middle nodes of the first preamp's input AZ switches
-* 40 fF against about 0.5 fF on the middle node moves it slightly more than the top plate
-* moves, so the outer device is left with a few mV across it.
-xboot_p BOOTP bottom_in cap_cmim w=5.1u l=5.1u
-xboot_n BOOTN bottom_ref cap_cmim w=5.1u l=5.1u
+* The middle node follows the plate under the input, so the outer device has almost nothing
+* across it. While a 0.4 V decision holds TOPP near VSS, the inner device passes about 1 nA
+* from VCM into the middle node at ff_hot, which then leaks on into TOPP. 0.73 pF keeps that
+* rise, and the charge that AZ's opening leaves on the node, to a few mV; 40 fF let it rise
+* 40 mV above TOPP. The middle node floats while converting, so the plate loads its bottom
+* plate's source only through the node's small parasitic.
+xboot_p BOOTP bottom_in cap_cmim w=22u l=22u
+xboot_n BOOTN bottom_ref cap_cmim w=22u l=22u
 
 * plate and wire parasitics
 * Metal5 plates to substrate, estimate 0.01 fF/um2 over 1000 um2

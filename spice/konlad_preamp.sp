@@ -10,13 +10,16 @@ xaz_buf_p az_d az_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=
 
 * input AZ switches
 * NMOS only, since VCM is 0.4 V. Each switch is two devices in series, and the middle node is
-* a port. In the first preamp konlad_frontend drives it through a small capacitor from the
+* a port. In the first preamp konlad_frontend drives it through a capacitor from the
 * plate under the input, so that while AZ is low the middle node moves with the input node and
 * the outer device sees almost no voltage. Without that, an input near VSS (the MSB trial of a
 * full-scale input) draws about 0.2 nA from VCM at ff_hot and walks the stored offset.
-xaz_p_outer INP az_d AZMIDP VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* The inner device is narrow because its leakage is what the bootstrap plate must absorb. The
+* outer device is wider, which pays back the bootstrap plate's share of the AZ time constant
+* of the top plates at ss_cold; with the middle node following, its own leakage is small.
+xaz_p_outer INP az_d AZMIDP VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xaz_p_inner AZMIDP az_d VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xaz_n_outer INN az_d AZMIDN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xaz_n_outer INN az_d AZMIDN VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xaz_n_inner AZMIDN az_d VCM VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * bias diodes, fed by the currents that konlad_bias sinks
