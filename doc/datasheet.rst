@@ -191,7 +191,7 @@ production trim words.
      - Missing codes
    * - tt
      - 0.100
-     - 0.337
+     - 0.369
      - 0
    * - ss_cold
      - 0.100
@@ -232,11 +232,11 @@ largest other bin from bin 1 to Nyquist, DC left out.
    * - Corner
      - SFDR (dB)
    * - tt
-     - 82.7
+     - 82.6
    * - ss_cold
-     - 82.7
+     - 83.2
    * - ff_hot
-     - 81.7
+     - 81.2
 
 .. figure:: plots/konlad_spectrum.png
 
@@ -272,7 +272,7 @@ transistor transition more than a quarter LSB from the model's.
 
 At ff_hot the comparator keeps a small memory of the trials before each decision, because the
 preamps' input pairs draw gate current onto their held plates at 105 C. The history bench puts
-the difference between histories at 103.3 uV at ff_hot, 21.6 uV at tt and 5.5 uV at ss_cold,
+the difference between histories at 91.6 uV at ff_hot, 24.1 uV at tt and 6.7 uV at ss_cold,
 against a goal of 78 uV (0.1 LSB) that is missed at ff_hot. The model carries it as a term per
 trial that the offset block measures, so the DNL and INL above include it.
 
@@ -376,8 +376,8 @@ Open items
 The preamp chain's input noise, estimated from .noise, is 239, 206 and 274 uV rms at tt,
 ss_cold and ff_hot against a 100 uV goal, so that stretch goal is missed. It rose from 122, 102
 and 146 uV when the input pairs were made small to cut the comparator's memory of a
-conversion's history, which still exceeds its 78 uV goal at ff_hot (103.3 uV). The DAC time
-constant at ss_cold, fitted to the tail of a step, is 54.3 ns against a 60 ns budget, which
+conversion's history, which still exceeds its 78 uV goal at ff_hot (91.6 uV). The DAC time
+constant at ss_cold, fitted to the tail of a step, is 54.4 ns against a 60 ns budget, which
 leaves little margin, while the string settles within its 700 ns limit (agreement and settling
 benches of the 8-core run, extracted string). The full list, with the layout and simulator items,
 is signoff/pending.
@@ -386,10 +386,9 @@ Sources
 -------
 
 Unless a row says otherwise, every figure comes from the 8-core run of ``make test`` of
-2026-12-26 on a clean clone of commit 21b81fd, which runs ``signoff run`` on
+2026-12-26 on a clean clone of commit 9976b68, which runs ``signoff run`` on
 signoff/konlad.toml and signoff/string.toml. signoff/string.toml ended with SIGNOFF PASS, and
 signoff/konlad.toml with SIGNOFF OPEN: its one failing row is the project's own limit on the
-comparator's memory of a conversion's history (103.3 uV against 78 uV at ff_hot), which the
-pending list holds. The electrical table and the plots are generated from that run's spec
-folder by ``make datasheet``. The trim table comes from the trim-steps bench, which has not
-changed since the CI run on commit aa7f190 that it was generated from.
+comparator's memory of a conversion's history (91.6 uV against 78 uV at ff_hot), which the
+pending list holds. The electrical table, the trim table and the plots are generated from that
+run's spec folder by ``make datasheet``.

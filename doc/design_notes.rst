@@ -567,7 +567,7 @@ while in the converter they are nodes of the string with its capacitance. An AC 
 extracted string at tt (segment 32, production words) gave VCM 5.08 kOhm falling to 3.16 kOhm
 at 10 MHz, VA 42.5 to 30.7 kOhm and VB 54.4 to 37.9 kOhm, which single poles of 5.1 kOhm and
 3.9 pF, 42 kOhm and 0.36 pF, and 54 kOhm and 0.30 pF follow. With these stand-ins and the delay,
-the block on the present comparator reads 6.4, 9.2 and 34.1 uV at tt, ss_cold and ff_hot
+the block on the comparator of the time read 6.4, 9.2 and 34.1 uV at tt, ss_cold and ff_hot
 without mismatch (linearity bench, signoff sim), against 41.6 uV at ff_hot with the stand-ins
 and AZ at the edge, and 39.0 uV with neither.
 
@@ -783,3 +783,42 @@ bench it took 775 s and make test 147.0 minutes without signoff/string.toml, and
 (one deck at a time on 8 cores) 746 s and 142.6 minutes for the complete CI run, with the same
 figures in every run. The wall time went from 21.9 to 25.1 minutes, because the longest benches
 now run their decks one after another. On two cores every bench already ran one deck at a time.
+
+Middle node of the first AZ switch charged from VCM at 105 C
+------------------------------------------------------------
+
+The comparator bench's first order takes the top plate under the input near VSS once, late in
+the conversion. A third run now alternates every trial from latch instant 3 to 12 between an
+opposite 0.4 V decision and a +/-390 uV test. With the 40 fF bootstrap plates of the history
+work, mismatch sample 16 at ff_hot decided the last +390 uV test as 0 (comparator bench on
+b2939d9's circuit with the new run, signoff sim, 20 samples): the top plates read +38 uV at its
+latch instant, against about +385 uV ideal and +339 uV at the first +390 uV test of the same
+conversion, and over the 20 samples the smallest correctly signed reading was 38 to 341 uV.
+
+The held nodes of that sample (one run by hand) show the cause. A 0.4 V decision with VIN above
+VDAC holds TOPP at 3 mV, and the middle node of the first preamp's AZ switch, which follows the
+plate under the input on its bootstrap plate, went down to 18 mV. There the inner device, its
+gate at VSS, passes about 1 nA from VCM at 105 C. On 40 fF the node came back at 421 mV instead
+of 364 mV, and at 434 mV after the second such trial; sitting above TOPP, it leaked on into TOPP
+through the outer device. TOPP at the three +390 uV tests read 399.839, 399.930 and 400.162 mV,
+while TOPN moved by 22 uV. A small plate also takes the charge that AZ's opening leaves on the
+node as a large step: the node sat 36 mV below TOPP after auto-zero.
+
+A larger plate turns the same charge into a smaller rise. It costs auto-zero time, because the
+inner device must recharge the plate after the sampling kick, but it loads the DAC only through
+the node's parasitic, since the middle node floats while converting. Each attempt below gives
+the drift of TOPP between the first and last +390 uV tests of sample 16 at ff_hot and the
+auto-zero time constant at ss_cold (one run each by hand, schematic); the widths were changed in
+the preamp cell, so in all three preamps.
+
+1. Plates 16 um square (0.39 pF): 71 uV, 90.4 ns.
+2. 22 um (0.73 pF): 28 uV, 94.7 ns. 30 um (1.35 pF): 1 uV, 102.9 ns, over the 100 ns row.
+3. 22 um with the inner devices 1 um wide: 49 uV and 77.7 ns, since the inner device's leakage
+   grows with its width; with the outer devices 1 um wide instead: 13 uV and 82.5 ns.
+
+The build keeps the last: 0.73 pF plates and 1/0.13 um outer devices. The middle node now sits
+4 mV below TOPP after auto-zero and ends the first excursion 0.8 mV above it. With 20 samples
+the smallest correctly signed reading of the alternating run is 295 to 354 uV at ff_hot, 349 to
+383 uV at tt and 335 to 379 uV at ss_cold (comparator bench, signoff sim, and the same in the
+8-core run on 9976b68), with no wrong decision in either order. In that run the history row at
+ff_hot read 91.6 uV against 103.3 uV before, and the auto-zero time constant 82.5 ns. The cmfb, startup and noise benches carry the same plates.

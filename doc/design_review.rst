@@ -139,8 +139,8 @@ the row names another.
        fails 4 of 20 comparator samples and walks the held sample in conversions above about
        code 980.
      - Blocks comparator_resolution at ff_hot
-     - The middle node of each stacked first-stage AZ switch is driven through 20 fF from the
-       bottom plate under its top plate, so the outer device sees only a few mV. Longer
+     - The middle node of each stacked first-stage AZ switch is driven through a 0.73 pF plate
+       from the bottom plate under its top plate, so the outer device sees only a few mV. Longer
        channels leak more per unit of on-conductance in this kit (design notes).
      - az_leakage bench at ff_hot: the leakage against plate voltage is in the table below.
        Row comparator_resolution in CI: met, no wrong decision in 20 samples at any corner. Codes 990, 1010 and 1023 at ff_hot
@@ -376,6 +376,17 @@ the row names another.
      - 8-core run of bash .ci/run on a clean clone of 21b81fd: green, 25.1 minutes of wall time
        and 142.6 minutes of CPU. Two-core run (taskset -c 0,1, clean clone of 870ccdb, same
        decks): green in 75.0 minutes of wall time and 144.5 minutes of CPU, same figures.
+   * - RF30
+     - Trials alternating 0.4 V decisions and +/-390 uV tests: one ff_hot sample decides +390 uV
+       wrong.
+     - Blocks comparator_resolution
+     - Bootstrap plates 0.73 pF, outer AZ devices 1 um (design notes).
+     - 8-core run on 9976b68, comparator bench: no wrong decision, 20 samples a corner.
+   * - RF31
+     - Pin tables omit CLK_ANALOG and its 1 kOhm buffer stand-in; "eight DC inputs" unnamed.
+     - Documents
+     - Pin rows, pending row latch-clock-buffer, code centres named.
+     - None; documents only.
    * - R2-1
      - One LSB is about 27 Ohm of coarse string, so a 14 Ohm row turn adds 0.5 LSB at
        code 256, and a capacitance-only extraction hides it.
@@ -471,8 +482,8 @@ by the project's row string_leakage_bow. The worst endpoint INL of the 65 coarse
 Leakage of the first AZ switch
 ------------------------------
 
-az_leakage bench at ff_hot with the middle node left at its own DC level, which is the
-leakage that the bootstrap removes. Currents into the top plate in pA:
+az_leakage bench at ff_hot (signoff sim on 9976b68) with the middle node left at its own DC
+level, which is the leakage that the bootstrap removes. Currents into the top plate in pA:
 
 .. list-table::
    :header-rows: 1
@@ -487,20 +498,20 @@ leakage that the bootstrap removes. Currents into the top plate in pA:
      - -0.05
    * - AZ switch
      - -1.9
-     - 0.06
-     - 25.7
-     - 99.4
-     - 220.6
-     - 371.5
-     - 1357
+     - 0.6
+     - 34.2
+     - 133.2
+     - 293.7
+     - 495.6
+     - 1821
    * - Plate total
-     - 17.4
-     - 66.1
-     - 141.7
-     - 250.9
-     - 397.6
-     - 567.3
-     - 1607
+     - 4.5
+     - 16.5
+     - 58.5
+     - 163.3
+     - 327.9
+     - 532.9
+     - 1867
 
 Over-range decisions
 --------------------

@@ -42,8 +42,9 @@ simulates its extracted netlist. The other blocks are schematics so far.
 
 ## Results
 
-Every figure below comes from one run of `make test` on a clean clone of commit 21b81fd on
-2026-12-26, on 8 cores (called the 8-core run below), unless its row names another run.
+Every figure below comes from one run of `bash .ci/run`, which runs `make test`, on a clean clone
+of commit 9976b68 on 2026-12-26, on 8 cores (called the 8-core run below), unless its row names
+another run.
 signoff/string.toml ended SIGNOFF PASS there, and signoff/konlad.toml SIGNOFF OPEN: its one
 failing row is the project's own limit on the comparator's memory of a conversion's history,
 missed at ff_hot and listed in signoff/pending. The
@@ -58,17 +59,17 @@ converter for an integrator.
 |---|---|---|---|---|---|
 | Worst DNL, 20 mismatch samples a corner | 0.5 LSB | 0.100 to 0.200 LSB | 0.300 LSB | ff_hot | model, extracted string |
 | Missing codes, 20 mismatch samples a corner | 0 | 0 | | every corner | model, extracted string |
-| Worst INL after trim, endpoint fit, 20 mismatch samples a corner | 1 LSB | 0.337 to 0.654 LSB | 0.346 LSB | ff_hot | model, extracted string |
+| Worst INL after trim, endpoint fit, 20 mismatch samples a corner | 1 LSB | 0.350 to 0.654 LSB | 0.346 LSB | ff_hot | model, extracted string |
 | Worst DNL without mismatch | 0.5 LSB | 0.050 LSB | 0.450 LSB | tt | model, extracted string |
 | Eight DC inputs, worst model code minus transistor code | 1 LSB | 0 at every corner | 1 LSB | every corner | model and extracted string |
 | Pairs a quarter LSB either side of the model's transitions into codes 2, 400, 511, 512, 513 and 1022 whose transistor codes differ from the model's (project row) | 0 | 0 at every corner | | every corner | model and extracted string |
-| Difference between the trip points of a deciding trial after different SAR histories (project row) | 78 uV | 21.6, 5.5 and 103.3 uV at tt, ss_cold and ff_hot | missed by 25.3 uV, pending | ff_hot | schematic |
-| SFDR, coherent 4096-point sine (stretch) | 68 dB | 81.71 to 82.66 dB | 13.71 dB | ff_hot | model, extracted string |
+| Difference between the trip points of a deciding trial after different SAR histories (project row) | 78 uV | 24.1, 6.7 and 91.6 uV at tt, ss_cold and ff_hot | missed by 13.6 uV, pending | ff_hot | schematic |
+| SFDR, coherent 4096-point sine (stretch) | 68 dB | 81.18 to 83.24 dB | 13.18 dB | ff_hot | model, extracted string |
 | Eight DC inputs at the code centres 3, 130, 255, 256, 511, 512, 768 and 1020 after trim, worst error | 1 LSB | 0 LSB | 1 LSB | tt | extracted string |
 | Eight DC inputs at the code centres 3, 130, 255, 256, 511, 512, 768 and 1020 with the typical words, worst error | 2 LSB | 0 at every corner | 2 LSB | every corner | extracted string |
 | VDD current at 50 kS/s | 200 uA | 48.73 uA | 151 uA | tt | extracted string |
-| Wrong decisions at +/-390 uV, 20 mismatch samples | 0 | 0 at every corner | | every corner | schematic |
-| Worst coarse-row step settled to 0.25 LSB, steps counted from the clock edge | 700 ns | 554.1 ns | 145.9 ns | ss_cold | extracted string |
+| Wrong decisions at +/-390 uV, 20 mismatch samples, in the bench's first order and with every trial alternating a 0.4 V decision and a test | 0 | 0 at every corner | | every corner | schematic |
+| Worst coarse-row step settled to 0.25 LSB, steps counted from the clock edge | 700 ns | 555.5 ns | 144.5 ns | ss_cold | extracted string |
 | CMFB phase margin, worst of the three preamps | 60 deg | 61.9 deg | 1.9 deg | ss_cold | schematic |
 | Bias start-up from VDD at 90 % | 20 us | 0.93 us | 19.1 us | ss_cold | schematic |
 | Logic bench and reset test failures | 0 | 0 | | Icarus | RTL and model |
@@ -77,7 +78,7 @@ converter for an integrator.
 | Rail inputs that do not give code 0 or 1023 | 0 | 0 | | every corner | extracted string |
 | Conversion right after a rail input, worst error | 1 LSB at tt, 2 LSB | 0 LSB at every corner | 1 LSB | every corner | extracted string |
 | Whole-converter runs that needed a second solver set (project rows) | 0 | 0 in every bench at every corner | | every corner | extracted string |
-| Auto-zero time constant of the top plates | 100 ns | 86.2 ns | 13.8 ns | ss_cold | schematic |
+| Auto-zero time constant of the top plates | 100 ns | 82.5 ns | 17.5 ns | ss_cold | schematic |
 | Preamp-chain input noise from .noise (stretch, an estimate) | 100 uV | 206 to 274 uV | missed by 174 uV | ff_hot | schematic |
 | Offset and gain error before trim | | 0.375 and 0 LSB | | tt | extracted string |
 | Offset and gain error after trim | | -0.125 and 0 LSB | | tt | extracted string |
@@ -92,16 +93,16 @@ converter for an integrator.
 | LU.b, largest distance from N+ to a substrate tie | 20 um | 10.8 um | 9.2 um | | layout (make rules) |
 | Wide-metal spacing violations (M1.e, M1.f, Mn.e, Mn.f) | 0 | 0 | | | layout (make rules) |
 
-At ff_hot the comparator keeps up to 0.13 LSB of a conversion's history (the project row above),
+At ff_hot the comparator keeps up to 0.12 LSB of a conversion's history (the project row above),
 and the model carries it as a term per trial that its offset block measures, so the DNL and INL
 rows at ff_hot include it. The history bench and the design notes (History of a conversion held
 at 105 C) give its cause and the attempts to cut it.
 
 The trim words found at tt and 27 C are offset 9 and gain 8 (trim/words, written by
 `make trim`). The model's block runs measured a DAC time constant, fitted to the tail of a step,
-of 37.2, 54.3 and 23.1 ns, a control delay from the clock edge to the switch of 1.15, 1.20 and
-1.17 ns, and a comparator offset after auto-zero of 6.4, 9.2 and 34.1 uV at tt, ss_cold and
-ff_hot (agreement bench). The drawn string is 315.6 x 465.0 um
+of 37.3, 54.4 and 23.2 ns, a control delay from the clock edge to the switch of 1.15, 1.20 and
+1.18 ns, and a comparator offset after auto-zero of 9.8, 12.6 and 37.4 uV at tt, ss_cold and
+ff_hot (agreement bench, without mismatch). The drawn string is 315.6 x 465.0 um
 (doc/plots/konlad_string_layout.png), and the routed logic is 7156 um2 of standard cells drawing
 9.3 uW at the flow's fast corner. The planted faults (a CMFB capacitor tied to VSS, a coarse unit
 drawn long, the odd-row reversal dropped from the array's links, the fine units typed ten times
@@ -110,29 +111,26 @@ check that their [[fault]] entry names.
 
 ## CPU and time on two cores
 
-A complete `bash .ci/run` on a clean clone of 21b81fd on 8 cores (the 8-core run) ended green in
-25.1 minutes of wall time and took 142.6 minutes of CPU (user and system, by `/usr/bin/time -v`,
-the package step included), against the 150 minutes that `make test` is held to. The
-whole-converter runs took 75.7 minutes of it (ngspice's own CPU as the benches print it: trim
-16.0, agreement 35.6, convert 13.9, overrange 8.4 and supply 1.8), the history bench 7.1, and no
-run needed a second solver set. The trim bench's two passes took 28 conversions at tt.
+The 8-core run ended green in 30.5 minutes of wall time and took 171.7 minutes of CPU (user and
+system, by `/usr/bin/time -v`, the package step included), over the 150 minutes that
+`make test` is held to; signoff/pending lists it. The whole-converter runs took 93.1 minutes of
+it (ngspice's own CPU as the benches print it: trim 20.4, agreement 43.5, convert 18.8,
+overrange 8.2 and supply 2.2), the history bench 6.4, and no run needed a second solver set.
+In a run on 21b81fd with the same whole-converter decks, those took 75.7 minutes, and the whole
+CI run 142.6. The circuit did not cause the rise: three agreement decks at ff_hot, run side by
+side with the present comparator and with the one before, took 132 to 134 s each. The same deck
+of codes 3 and 130 at tt took 73 s alone and 100 s with one other run beside it, so the CPU of a
+deck depends on what else the machine runs. The comparator bench's alternating run costs about
+half of that bench more (26 s against 17 s for one sample at ff_hot, side by side).
 
-Two runs on the way there (the same decks except where said) show what the parallel runs cost.
-With each bench taking three quarters of the cores, a CI run on 8 cores kept about 17 processes
-runnable and took 159.5 minutes of CPU (a mismatch sample of the offset block then stopped on its
-time step, since mended); with a quarter, 147.0 minutes without signoff/string.toml. signoff
-already runs as many bench runs at once as there are cores, so each bench now takes an eighth of
-them, at least one. The CPU of the same deck still moves by about 8 % between runs on this
-machine, so the 7.4 minutes left under 150 are a thin margin. A last complete run on a clean
-clone of 4d4423e (a comment and a default argument changed) ended green in 25.4 minutes with
-the same figures and took 147.8 minutes of CPU, 2.2 under the bound.
+The last complete CI run on two cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
+870ccdb (nproc then says 2), ended green in 75.0 minutes of wall time and 144.5 minutes of CPU,
+against the 110 minutes that it is held to and the 120 of the smallest machine; it had neither
+the comparator bench's alternating run nor the present bootstrap plates.
 
-A complete CI run on two cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
-870ccdb (nproc then says 2; the same decks as 21b81fd), ended green in 75.0 minutes of wall
-time (4499 s by its own count) and 144.5 minutes of CPU, against the 110 minutes that it is
-held to and the 120 of the smallest machine. Both configurations gave the same verdicts and the
-same figures as the 8-core run, with no solver retry. On two cores each bench runs one deck at
-a time. `KONLAD_MAX_JOBS` lowers the parallel runs of every whole-converter and
+signoff runs as many bench runs at once as there are cores, and each whole-converter or model
+bench takes an eighth of the cores, at least one, for its own decks; on two cores each bench
+runs one deck at a time. `KONLAD_MAX_JOBS` lowers the parallel runs of every whole-converter and
 model bench on a shared machine.
 
 ## Set-up
