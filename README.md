@@ -123,10 +123,12 @@ of codes 3 and 130 at tt took 73 s alone and 100 s with one other run beside it,
 deck depends on what else the machine runs. The comparator bench's alternating run costs about
 half of that bench more (26 s against 17 s for one sample at ff_hot, side by side).
 
-The last complete CI run on two cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
-870ccdb (nproc then says 2), ended green in 75.0 minutes of wall time and 144.5 minutes of CPU,
-against the 110 minutes that it is held to and the 120 of the smallest machine; it had neither
-the comparator bench's alternating run nor the present bootstrap plates.
+A complete CI run on two cores, `CI=true taskset -c 0,1 bash .ci/run` on a clean clone of
+6079254 (nproc then says 2; the same decks and circuit as 9976b68, with the documents brought up
+to date), ended green in 89.7 minutes of wall time (5376 s by its own count) and 174.7 minutes of
+CPU, against the 110 minutes that it is held to and the 120 of the smallest machine. It gave the
+same verdicts and the same figures as the 8-core run, with no solver retry; its whole-converter
+benches took 94.2 minutes of CPU.
 
 signoff runs as many bench runs at once as there are cores, and each whole-converter or model
 bench takes an eighth of the cores, at least one, for its own decks; on two cores each bench
