@@ -117,8 +117,8 @@ system, by `/usr/bin/time -v`, the package step included), over the 150 minutes 
 it (ngspice's own CPU as the benches print it: trim 20.4, agreement 43.5, convert 18.8,
 overrange 8.2 and supply 2.2), the history bench 6.4, and no run needed a second solver set.
 In a run on 21b81fd with the same whole-converter decks, those took 75.7 minutes, and the whole
-CI run 142.6. The circuit did not cause the rise: three agreement decks at ff_hot, run side by
-side with the present comparator and with the one before, took 132 to 134 s each. The same deck
+CI run 142.6. The new circuit costs these decks no more: three agreement decks at ff_hot, run
+side by side with the present comparator and with the one before, took 132 to 134 s each. The deck
 of codes 3 and 130 at tt took 73 s alone and 100 s with one other run beside it, so the CPU of a
 deck depends on what else the machine runs. The comparator bench's alternating run costs about
 half of that bench more (26 s against 17 s for one sample at ff_hot, side by side).
