@@ -69,7 +69,8 @@ rin vin_drive vin 1k
 * DAC behind the string's Thevenin resistance and load
 * Cycle 0 stands for the end of the previous conversion, so sampling starts with a full
 * plate kick. VDAC is set 10 ns after each clock edge for the latch instant half a period
-* later (level dK for latch instant K), and the level for instant 3 is set during sampling.
+* later (level dK for latch instant K, held to the end from instant 12), and the level for
+* instant 3 is set during sampling.
 * The first order: a +/-40 uV pair for the small-signal gain, then three groups of overdrive,
 * test and the test level held for one more latch instant, which gives the settled value.
 * The last positive test follows the negative overdrive that puts the first top plate near VSS.
@@ -80,18 +81,17 @@ rin vin_drive vin 1k
 .param d3={alternating ? od_high : small_low} d4={alternating ? dac_low : small_high}
 + d5={alternating ? od_low : od_high} d6={alternating ? dac_high : dac_low}
 + d7={alternating ? od_high : dac_low} d8={alternating ? dac_low : od_low}
-+ d9={alternating ? od_low : dac_high} d10={alternating ? dac_high : dac_high}
-+ d11={alternating ? od_high : od_high} d12={alternating ? dac_low : dac_low}
-+ d13={alternating ? dac_low : dac_low}
++ d9={alternating ? od_low : dac_high}
+* instants 10 to 12 are the same in both orders
+.param d10={dac_high} d11={od_high} d12={dac_low}
 .param t1={period + dac_delay} t4={4*period + dac_delay} t5={5*period + dac_delay}
 + t6={6*period + dac_delay} t7={7*period + dac_delay} t8={8*period + dac_delay}
 + t9={9*period + dac_delay} t10={10*period + dac_delay} t11={11*period + dac_delay}
-+ t12={12*period + dac_delay} t13={13*period + dac_delay}
++ t12={12*period + dac_delay}
 vdac_source dac_drive 0 pwl(0 {dac_previous} {t1} {dac_previous} {t1 + 1n} {d3}
 + {t4} {d3} {t4 + 1n} {d4} {t5} {d4} {t5 + 1n} {d5} {t6} {d5} {t6 + 1n} {d6}
 + {t7} {d6} {t7 + 1n} {d7} {t8} {d7} {t8 + 1n} {d8} {t9} {d8} {t9 + 1n} {d9}
-+ {t10} {d9} {t10 + 1n} {d10} {t11} {d10} {t11 + 1n} {d11} {t12} {d11} {t12 + 1n} {d12}
-+ {t13} {d12} {t13 + 1n} {d13})
++ {t10} {d9} {t10 + 1n} {d10} {t11} {d10} {t11 + 1n} {d11} {t12} {d11} {t12 + 1n} {d12})
 rdac dac_drive vdac {mid_tap ? r_mid : r_coarse}
 cdac vdac 0 {mid_tap ? c_mid : c_coarse}
 
@@ -194,7 +194,7 @@ meas tran top_small_high find top at=$&t_small_high
 meas tran top_small_low find top at=$&t_small_low
 let decision_gain = (latch_high - latch_low)/(top_high - top_low)
 let small_gain = (latch_small_high - latch_small_low)/(top_small_high - top_small_low)
-set wrong_coarse = "$&wrong"
+set wrong_so_far = "$&wrong"
 set error_coarse = "$&error"
 set decision_gain = "$&decision_gain"
 set small_gain = "$&small_gain"
@@ -211,7 +211,7 @@ reset
 let t_stop_alternating = read[12] + 10n
 tran 5n $&t_stop_alternating 0 20n
 let top = v(xcomparator.top_n) - v(xcomparator.top_p)
-let wrong = $wrong_coarse
+let wrong = $wrong_so_far
 let top_margin = 1
 foreach k 4 6 8 10 12
   let t_read = read[$k]
@@ -223,7 +223,7 @@ foreach k 4 6 8 10 12
   let top_signed = (2*expected - 1)*top_now
   let top_margin = (top_margin + top_signed - abs(top_margin - top_signed))/2
 end
-set wrong_coarse = "$&wrong"
+set wrong_so_far = "$&wrong"
 set top_margin = "$&top_margin"
 
 * mid-tap source, first order
@@ -233,7 +233,7 @@ reset
 tran 5n $&t_stop 0 20n
 let latch_in = v(xcomparator.stage3_p) - v(xcomparator.stage3_n)
 let top = v(xcomparator.top_n) - v(xcomparator.top_p)
-let wrong = $wrong_coarse
+let wrong = $wrong_so_far
 let error = $error_coarse
 foreach k 6 9 12
   let t_read = read[$k]
